@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from wadiq.errors import crossing_times
 from wadiq.prbs import prbs7
 from wadiq.pwl import pwl_source
 from wadiq.raw import last_plot
@@ -222,17 +223,8 @@ def crossings(time, wave, level, rising=None):
     wave = np.asarray(wave, dtype=float)
     if time.shape != wave.shape or time.size < 2:
         raise SweepError("wave and time differ in length or are empty")
-    above = wave > level
-    up = ~above[:-1] & above[1:]
-    down = above[:-1] & ~above[1:]
-    if rising is True:
-        index = np.nonzero(up)[0]
-    elif rising is False:
-        index = np.nonzero(down)[0]
-    else:
-        index = np.nonzero(up | down)[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    direction = {True: "rising", False: "falling", None: "both"}[rising]
+    return crossing_times(time, wave, level, direction)
 
 
 def margins(captures, changes):

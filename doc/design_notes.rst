@@ -1,0 +1,197 @@
+.. =============================================================================
+.. design_notes.rst  design failures met and how they were fixed
+.. =============================================================================
+
+==================
+WADIQ design notes
+==================
+
+Each note gives a failure met while designing, its cause and its fix. Figures
+are from block benches run with ``signoff sim`` on the schematic unless a note
+says otherwise.
+
+1. Channel
+==========
+
+1.1 Impedance and delay too high
+   Internal inductance of the conductor, left uncoupled, raised Z0 to 54 ohm
+   and the delay to 6.9 ps/mm. The external inductance was cut from 325 to
+   275 pH/mm and the DC resistance retuned to 1.86 ohm/mm.
+
+1.2 Ladder too costly
+   Two skin-effect branches and two dielectric poles per section cost 1.5
+   times the CPU time. One of each holds the resistance within 10% up to
+   10 GHz.
+
+1.3 Too few sections
+   Sixteen sections differed from a fine ladder by 2% of the pulse peak.
+   Twenty sections differ by 1.2%.
+
+1.4 Cursors read at the wrong instant
+   Cursors taken at the pulse peak fell at the end of its flat top. They are
+   now read at the centre of the worst-case eye.
+
+1.5 Low receive levels
+   A copper trace reaches 3 dB at 1.28 GHz over 20 mm only when its section
+   is close to the skin depth, so most of the loss is resistive and already
+   present at DC (2.84 dB). The receive high level is therefore well below the
+   driver's level into 50 ohm, and the reference sits lower than the plan's
+   0.25 V. The reference code is found from the measured levels, so nothing
+   depends on the plan's figure.
+
+2. Transmit side
+================
+
+2.1 Termination spread
+   Long rppd resistors spread 11% over corners, so rx_term missed its 10%.
+   Short segments (l = 0.5 um), whose contact heads have no sheet corner and
+   a negative temperature coefficient, spread 5%.
+
+2.2 Crowbar current in the driver
+   One resistor shared after both switches let about 80 mA flow while both
+   conducted. A resistor in each leg holds it near 12 mA.
+
+2.3 Output resistance at slow
+   With a 184 um PMOS the high-side resistance was 63.6 ohm at slow. The
+   PMOS was widened to 300 um with 44 ohm legs, giving 57.5 ohm.
+
+2.4 Rise against fall skew of the driver
+   The large PMOS turns on late at slow, so the skew moved about 20 ps
+   between corners. The last predriver stage now falls fast and rises slowly,
+   which leaves -4 to +5 ps.
+
+2.5 Mux delay depended on earlier bits
+   Three-high clocked-inverter stacks kept charge on their inner nodes,
+   spreading the delay by 20 to 25 ps, with 110 ps edges. Two transmission
+   gates in series, the inner one opening one UI early, spread it by at most
+   4 ps.
+
+2.6 Retimer flops sampling on their own select edge
+   Flops 2 and 3 chose the nibble with clk320, which changes exactly when
+   they sample. clk320 is retimed on ph2 for them, and d7 is held in a latch.
+
+2.7 Testbench traps
+   In an ngspice ``let``, ``>`` redirects output to a file, so comparisons use
+   ``gt``. Vectors vanish after a new ``op``, so values are carried in ``set``
+   variables.
+
+3. Receive front end
+====================
+
+3.1 Reference DAC topology
+   A 64-tap string with a selection tree costs about 130 switches, and the
+   transistor lane holds three DACs. ref_dac is an R-2R ladder of rppd
+   (R = 3 kohm) driven by CMOS inverters, with a shunt rppd that scales full
+   scale to 0.583 of vdd, so code 63 gives 0.70 V at 1.2 V and code 0 is
+   exactly vss. It has 38 devices. Each bit needs two inverters to keep the
+   code's polarity at the ladder.
+
+3.2 Reference ripple
+   With a 2 pF decoupling capacitor the reference carried 16 mV peak to peak
+   of charge kicked back by the amplifier's input device. A 3 kohm ladder with
+   4 pF leaves about 8 mV and settles in 43 ns at slow, 13% inside the 50 ns
+   budget.
+
+3.3 Amplifier gain against input range
+   The output common mode must stay low for a line at 0 V, which limits the
+   gain. A wide input pair near weak inversion gives a gain of 3.25 at slow
+   with the four-sampler load, but the gain stays at 3 or more only for
+   inputs from 0.04 to 0.47 V at slow. The line swings from 0 to about
+   0.43 V, so the span in use is covered. Not fixed for the full 0 to 0.7 V.
+
+3.4 Tail current spread
+   A simple bias mirror gave 1.7 times more tail current at fast than at
+   slow and pushed the pair into triode at 0 V input. A wide bias diode with a
+   6 kohm resistor fixed it. A constant-gm bias spread worse and was dropped.
+
+3.5 Sampler resolve time
+   The StrongARM's latch time constant is 38 ps at slow, so 10 mV resolves in
+   424 ps there against a 200 ps target. Not fixed. The retimer catches each
+   sampler output two or three UI (781 ps or more) after its decision.
+
+3.6 Sampler output polarity
+   The PMOS-input StrongARM resets low, so set inverters stand in front of
+   the NAND latch. Their trip point was first below the latch pause and both
+   set lines fell at 1 mV. The trip point was raised (1.5u/1u), and two NMOS
+   pull-down assists keep q from falling 100 ps late.
+
+3.7 Clock converter duty cycle
+   Plain inverters on each amplifier output gave 40 to 190 ps of duty-cycle
+   error. A differential pair with a cross-coupled keeper gives +2.5, -7.9 and
+   +10.2 ps at typical, slow and fast. The amplifier delays rising line edges
+   while its tail node charges (-10.6 ps of duty at slow). The 5 ps budget is
+   missed at slow and fast. Not fixed.
+
+3.8 Amplifier loads
+   A PMOS pair with resistor loads could not swing its drains above about
+   0.6 V in the converter, so NMOS diode loads are used there.
+
+4. Receive retimer and clocks
+=============================
+
+4.1 Hand-off from a free-running lane divider
+   The plan assembled the byte on a divide-by-2 of ph0 and handed it over
+   with a fixed edge. rxclk320 does not move with the code, and a lane divider
+   starts in either state, so the hand-off had no margin over the range.
+   The lane has no divider now. The rxclk320 register takes a pair of groups
+   from latches opened for one UI after ph2 or ph0, as edge_sel chooses.
+
+4.2 Pulse gate too slow
+   The first latch-opening gate (mux, NAND and inverter) took about 180 ps
+   and left 262 ps of hold at slow. Two NAND3 gates and a NAND2 leave 298 ps.
+
+4.3 Divider duty cycle
+   A plain output taper gave 50 to 72 ps of duty-cycle error and edges up to
+   150 ps. A skewed, larger taper holds the error within 4 ps and the edges
+   under 70 ps.
+
+4.4 Clock buffer edges
+   The first buffer gave 73 to 103 ps edges at the far end of its 1 mm wire.
+   A final stage of 56/23 um with a trimmed second stage gives 27 to 51 ps,
+   with rise-to-fall skew within 2.3 ps.
+
+4.5 Sweep cost
+   128 separate runs of the retimer sweep would cost about 30 CPU minutes a
+   corner. One transient for each edge_sel steps the delay once every rxclk320
+   period.
+
+5. Measurement code
+===================
+
+5.1 Latency of the lane's comparison
+   The first version compared the received stream, cut after the warm-up,
+   against the sent stream from its first bit, which made the true latency
+   negative and outside the search. The sent stream is now cut at the same
+   point.
+
+6. Lane testbench
+=================
+
+6.1 Breakpoints at a 1562.5 ps period
+   A transient with a 1 ps step stopped with "timestep too small" on the
+   sixth edge of a 1562.5 ps pulse source. Steps of 10 ps or more avoid it.
+
+6.2 Maximum time step
+   With a 40 ps maximum step the phase at the end of the clock path moved
+   30 ps against a 5 ps run, because the delay line's slow edges were
+   under-sampled. A 10 ps maximum step moves it 2.7 ps, and both the code
+   calculation and the lane use it, so most of that cancels.
+
+6.3 Code windows shifted against the code steps
+   The first clock-path run stepped the codes from time 0 while its
+   measuring windows started 1 ns later, so a window could hold an edge of
+   the next code. The code steps now start with the clock.
+
+6.4 Operating point of the delay line
+   The inner node of every switched load that is off floats between an off
+   switch and a MOS capacitor, so the operating point needs gmin stepping.
+   The decks use KLU, which also cut the factor time by a factor of four.
+
+6.5 Cost of the transistor lane
+   The lane holds about 1,200 kit devices. Each PSP evaluation costs about
+   12 us, and the many unrelated edges (eight transmit phases, data,
+   neighbours, delayed receive clocks) keep the step near 6 ps, so 10 ns of
+   lane cost about 100 CPU seconds. One 260 ns run did not finish within the
+   bench's 60-minute limit. The lane now runs as four segments of 192 bits,
+   each from its own operating point with 12 ns of warm-up, side by side as
+   four single-threaded ngspice processes.

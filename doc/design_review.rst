@@ -1,0 +1,194 @@
+.. =============================================================================
+.. design_review.rst  design review findings and their coverage
+.. =============================================================================
+
+==========================
+WADIQ design review record
+==========================
+
+1. Findings
+===========
+
+The plan was reviewed twice before design work, by readers who had only the
+requirements and the plan. Each finding below was worked as a concrete case
+and fixed in the plan, and none eased a limit. The last column names the run
+or test that covers the finding, or the pending item that will, and
+section 3 gives the figures of the runs made so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - I/Q calibration on a 1010 pattern knows the clock only modulo one or
+       two UI, so a Q lane late by the range plus 0.25 UI never times out and
+       a healthy lane can land Q two UI after I.
+     - serious
+     - 4-UI markers fix each sampler's bit. Sampler 0 and then sampler 1 are
+       centred on their own bits, and a trim limit of 0.25 UI of codes bounds
+       the I-Q difference. The bench lane's Q is 1.5 UI late, which aliases
+       to 2.5 UI early.
+     - Logic bench with slow and fast model tables (pending item ``logic``).
+   * - DR-2
+     - A reference at half the highest code keeps half of a 20 mV bottom tap,
+       so rising and falling edges move apart by 11 to 14 ps at slow.
+     - serious
+     - Tap 0 of ref_dac is vss. Reference search finds both levels and sets
+       the reference midway, and each sampler is centred between the two
+       flips of its own bit.
+     - ``tb_ref_dac`` prints the reference at code 0 at every corner.
+       Clock path at slow with the trained reference plus and minus one code
+       is pending (item ``clockpath``).
+   * - DR-3
+     - Tracking saturates at a code end through a supply and temperature ramp,
+       leaving 40 to 50 ps untracked, and a one-UI jump would rotate the byte.
+     - serious
+     - Guard bands of 0.15 UI. A code entering one makes both codes jump by one
+       UI and the byte rotate by one bit on the same word.
+     - Model ramp from both ends of the range (pending item ``model``).
+   * - DR-4
+     - 128 codes can't give 1.4 UI at fast and 8 ps at slow, because the
+       slow-to-fast delay ratio is about 2.
+     - serious
+     - MOS loads and more codes. The second review (SR-1) raised the line to
+       512 codes and at least 2.25 UI at fast, with a step of at most 6 ps at
+       slow.
+     - ``delaypair`` bench at every corner (section 3).
+   * - DR-5
+     - The timing budget had no term for threshold error. Taken as noise, the
+       offset spread would cut the margin to 0.14 UI.
+     - serious
+     - A budget line converts 25 mV of offset and half a reference step into
+       time. The model holds offsets as fixed threshold shifts. ISI comes
+       from the channel's pulse response.
+     - ISI from the pulse response by ``python -m wadiq.channel`` (section 3).
+       Model unit test and bathtub row pending (item ``model``).
+   * - DR-6
+     - Before reference search the clock lanes have no working reference, so
+       no clock runs and every lane times out.
+     - moderate
+     - Reset code 24 (0.27 V), inside the clock swing at every corner. The
+       clock lanes take the mean of the lanes that passed.
+     - Logic reset test and bench case (pending item ``logic``). ``tb_ref_dac``
+       prints code 24.
+   * - DR-7
+     - The Q offset is frozen in codes while the step drifts, leaving 27 ps of
+       quadrature error after the ramp at fast.
+     - moderate
+     - I and Q are tracked on their own samplers' edges in alternate bursts.
+     - Model ramp with 0 and 0.2 UI of imbalance (pending item ``model``).
+   * - DR-8
+     - A planted fault in delay_line can't reach its bench once the delay pair
+       is drawn.
+     - moderate
+     - Circuit faults are aimed at blocks that stay schematic. The layout
+       fault patches the layout script.
+     - ``signoff run --only faults`` (pending item ``faults``).
+   * - DR-9
+     - The CPU budget left out fault reruns and the drawn block's
+       configuration.
+     - moderate
+     - The budget counts them.
+     - CPU time of each bench is recorded in the README.
+   * - DR-10
+     - rxclk320 comes from the undelayed I clock while ph0 moves with the code,
+       so a fixed hand-off has no setup and hold over the range.
+     - serious
+     - The byte is assembled in the ph0 domain and handed to rxclk320 on the
+       edge that edge_sel picks.
+     - ``tb_rx_retimer`` sweep at every corner (section 3).
+   * - SR-1
+     - With 1.6 UI of range at fast, sampler 0 can't see two data edges when
+       the first lies past 0.6 UI, so 40% of clock phases time out.
+     - serious
+     - delay_line has a 9-bit code (512 codes), at least 2.25 UI at fast and
+       at most 6 ps a step at slow.
+     - ``delaypair`` at every corner. Training at fast with the clock-to-data
+       phase swept over a UI is pending (item ``model``).
+   * - SR-2
+     - A free-running lane divider starts in either of two states, so the same
+       edge_sel captures mid-byte after one power-up and on the transition
+       after another.
+     - serious
+     - The lane has no free divider. Its byte enable is rxclk320 sampled on
+       ph0 or ph2, so its phase is fixed to rxclk320.
+     - ``tb_rx_retimer`` with both start states of clock_divider (section 3).
+   * - SR-3
+     - A marker repeating every 4 UI can't align an 8-bit byte or a 32-bit
+       word, and a self-seeding PRBS checker can't see the slip.
+     - serious
+     - An alignment step with a marker unique over several words, repeated
+       after each tracking jump.
+     - Logic bench comparing user words on all 16 lanes (pending item
+       ``logic``).
+   * - SR-4
+     - The transmitting die has no way to know which pattern the receiving die
+       needs, so a late receiver times out on good lanes.
+     - serious
+     - A slow sideband with request and acknowledge for step, marker position
+       and tracking burst.
+     - Logic bench with two logic instances on independent resets (pending
+       item ``logic``).
+   * - SR-5
+     - Tracking keeps the codes per UI from training while the step drifts,
+       so the sampling point moves 30 ps off centre and a wrap loses its edge.
+     - serious
+     - Codes per UI are measured again in tracking bursts, rescaling the
+       edge-to-centre offset and the jump.
+     - Model ramp with a jump in each direction (pending item ``model``).
+
+2. Second review
+================
+
+SR-1 to SR-5 came from a second reading of the plan. SR-1 and SR-2 change
+blocks built in the first lane and are covered by its runs. SR-3, SR-4 and
+SR-5 concern the training logic and the model, which are not built yet, so
+their rules are written into the pending items that will build them.
+
+3. Runs
+=======
+
+The runs below were made on the schematic with ``signoff sim`` on the
+development configurations under ``benches/``, at the three corners of the
+limits file (typical tt_1p20V_25C, slow ss_1p14V_125C, fast ff_1p26V_m40C).
+The channel has no kit devices and no corner.
+
+The reference DAC's output at code 0 (DR-2) was read from
+``signoff sim benches/rxfront.toml ref_dac``.
+
+=========  ==========  ==========  ==========
+Figure     typical     slow        fast
+=========  ==========  ==========  ==========
+code 0     0.0005 mV   0.0007 mV   0.0011 mV
+code 24    265.6 mV    251.8 mV    280.0 mV
+step       11.10 mV    10.51 mV    11.69 mV
+=========  ==========  ==========  ==========
+
+ISI from the channel's pulse response (DR-5) was read from
+``python -m wadiq.channel``, for a one-UI pulse with 40 ps edges from 50 ohm
+into 50 ohm and 200 fF. The worst-case eye of the pulse response is
+0.9999 UI wide and 363.6 mV high for a 0.5 V swing, so ISI closes
+0.02 ps of width, against 70 ps in the budget. The 136.4 mV of height lost is
+mostly the channel's DC resistance. Two PRBS-7 neighbours give 21.3 mV of
+far-end and 33.9 mV of near-end crosstalk peak, about 5 ps of closure against
+25 ps in the budget.
+
+The retimer sweep (DR-10 and SR-2) was read from
+``signoff sim benches/retimer.toml rx_retimer``. It steps ph0's delay from 0
+to 3100 ps in 100 ps steps against the undelayed clock, with both values of
+edge_sel and sampler clock-to-q of 80 or 250 ps, and repeats with the
+divider's other start state. Setup and hold are the least over every
+hand-off register, where the rule picks edge_sel.
+
+=============================  =======  =======  =======
+Figure                         typical  slow     fast
+=============================  =======  =======  =======
+least setup (ps)               345      321      354
+least hold (ps)                324      298      336
+wrong bytes, both start states 0 of 40  0 of 40  0 of 38
+=============================  =======  =======  =======
