@@ -34,7 +34,73 @@ leaves. The channel (`benches/channel.sp`) is a testbench model, not IP.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from a transistor-level run of the schematic (no
+block is drawn yet), except the channel's, which has no kit devices. The lane
+figures come from the `lane` bench of `signoff/wadiq.toml`, run as
+`signoff sim signoff/wadiq.toml lane --corner NAME` (`make lane`), which
+simulates 4 segments of 192 PRBS-7 bits each through the channel with both
+neighbours switching, so 768 bits are sent at each corner. The eye is the
+worst of the four segments at the receiver pad.
+
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| PRBS-7 errors | 0 | 0 | 0 | 0 |
+| PRBS-7 bits compared | at least 508 | 624 | 632 | 620 |
+| Eye height at the pad (mV) | at least 200 at slow | 420.7 | 392.7 | 449.2 |
+| Eye width at the pad (UI) | at least 0.65 at slow | 0.991 | 0.984 | 0.991 |
+| Energy (pJ/b), clock lanes shared over 16 | at most 12 at typical | 4.75 | 4.09 | 5.68 |
+| Input-referred offset, 3 sigma of 30 samples (mV) | at most 25 | 14.9 | not run | not run |
+
+The offset figure comes from the `offset` bench of the same configuration,
+a fixed-seed mismatch run of rx_amp with one sampler (30 samples at typical).
+
+The lane's reference code, I and Q delay codes and edge_sel are not typed
+in and are not yet trained by the logic. At each corner the lane bench first
+runs two block decks on transistors: the driver into the channel and the
+termination with the reference DAC at all 64 codes, which gives the pad levels
+and the reference code nearest their middle, and the clock path (both clock
+lanes' receivers, the delay pair and the data amplifier, fed the same pad
+waveform) with the delay codes stepped over 9 values, which gives the code
+whose clock delay is a whole number of UI nearest mid-range, and the phase of
+ph0 against rxclk320 from which edge_sel follows. The codes found were:
+
+| Corner | Pad high (V) | Reference code | I code | Q code | edge_sel |
+|---|---|---|---|---|---|
+| typical | 0.433 | 20 | 171 | 171 | 1 |
+| slow | 0.410 | 20 | 243 | 243 | 0 |
+| fast | 0.455 | 19 | 170 | 170 | 1 |
+
+Power at typical, from the same run, is 7.13 mW for the transmit data lane,
+3.85 mW for the receive data lane with its delay pair, and 13.57 mW and
+5.36 mW for the transmit and receive sides of the two clock lanes.
+
+![Eye at the receiver pad at typical](doc/plots/eye_typical.png)
+
+The channel figures come from `python -m wadiq.channel` (`make channel`).
+The trace loses 3.0 dB at 1.28 GHz (3.1 dB with 200 fF pads), its pulse
+response from the transient agrees with the FFT of S21 within 0.06% of the
+peak, and two switching neighbours give 21 mV of far-end crosstalk.
+
+![Channel loss](doc/plots/channel_loss.png)
+
+Block figures and their corners are collected in `doc/design_review.rst` and
+`doc/design_notes.rst`. Everything not yet met or not yet built stands in
+`signoff/pending`.
+
+### CPU time
+
+| Bench | CPU time | Wall time |
+|---|---|---|
+| `lane`, typical, code calculation and 4 segments | 64 min | 28 min |
+| `offset`, 30 samples | about 3.5 min | |
+| `python -m wadiq.channel` | 19 s | |
+| tests | 2 s | |
+
+The lane at typical costs about four times the 15 CPU minutes that the plan
+allowed. It holds about 1,200 kit devices, and the many unrelated edges keep
+ngspice's step near 6 ps. The times were taken while other simulations
+shared the machine. The slow and fast lanes ran beside it and were not timed
+on their own.
 
 ## 3. Set-up and use
 
