@@ -101,15 +101,17 @@ section 3 gives the figures of the runs made so far.
      - serious
      - The byte is assembled in the ph0 domain and handed to rxclk320 on the
        edge that edge_sel picks.
-     - ``tb_rx_retimer`` sweep at every corner (section 3).
+     - Own rows ``retimer_setup`` and ``retimer_hold`` on the ``retimer``
+       sweep bench at every corner (section 3).
    * - SR-1
      - With 1.6 UI of range at fast, sampler 0 can't see two data edges when
        the first lies past 0.6 UI, so 40% of clock phases time out.
      - serious
      - delay_line has a 9-bit code (512 codes), at least 2.25 UI at fast and
        at most 6 ps a step at slow.
-     - ``delaypair`` at every corner. Training at fast with the clock-to-data
-       phase swept over a UI is pending (item ``model``).
+     - Own row ``delay_range_fast`` on the lane's clock path at fast, and
+       ``delaypair`` at every corner. Training at fast with the clock-to-data
+       phase swept over a UI is pending (item ``training_fast``).
    * - SR-2
      - A free-running lane divider starts in either of two states, so the same
        edge_sel captures mid-byte after one power-up and on the transition
@@ -117,7 +119,9 @@ section 3 gives the figures of the runs made so far.
      - serious
      - The lane has no free divider. Its byte enable is rxclk320 sampled on
        ph0 or ph2, so its phase is fixed to rxclk320.
-     - ``tb_rx_retimer`` with both start states of clock_divider (section 3).
+     - Own rows ``retimer_setup``, ``retimer_hold`` and ``retimer_bytes`` on
+       the ``retimer`` bench, which runs both start states of clock_divider
+       (section 3).
    * - SR-3
      - A marker repeating every 4 UI can't align an 8-bit byte or a 32-bit
        word, and a self-seeding PRBS checker can't see the slip.
@@ -179,7 +183,8 @@ far-end and 33.9 mV of near-end crosstalk peak, about 5 ps of closure against
 25 ps in the budget.
 
 The retimer sweep (DR-10 and SR-2) was read from
-``signoff sim benches/retimer.toml rx_retimer``. It steps ph0's delay from 0
+``signoff sim benches/retimer.toml rx_retimer``, the same command that the
+``retimer`` bench of ``signoff/wadiq.toml`` runs. It steps ph0's delay from 0
 to 3100 ps in 100 ps steps against the undelayed clock, with both values of
 edge_sel and sampler clock-to-q of 80 or 250 ps, and repeats with the
 divider's other start state. Setup and hold are the least over every

@@ -32,6 +32,7 @@ class Settings:
     high: float
     low: float
     rxclk_after_ph0: float
+    delay_range: float
 
     def report(self):
         return {"pad high (V)": f"{self.high:.4f}", "pad low (V)": f"{self.low:.4f}",
@@ -232,6 +233,7 @@ def derive(corner):
     code_q = centred_code(codes, delays["data_q"])
     clock_delay = np.interp(code_i, codes, delays["clock_i"])
     rxclk_after_ph0 = (float(np.median(delays["divider"])) - clock_delay) % PERIOD
+    delay_range = min(delays[f"clock_{line}"][-1] - delays[f"clock_{line}"][0] for line in ("i", "q"))
     return Settings(ref=ref, clock_ref_i=ref, clock_ref_q=ref, code_i=code_i, code_q=code_q,
                     edge_sel=edge_select(rxclk_after_ph0), high=high, low=low,
-                    rxclk_after_ph0=rxclk_after_ph0)
+                    rxclk_after_ph0=rxclk_after_ph0, delay_range=delay_range)

@@ -225,6 +225,7 @@ def main():
     print(f"eye_height_mv = {min(result[1].height for result in results) * 1e3:.1f}")
     print(f"eye_width_ui = {min(result[1].width for result in results):.4f}")
     print(f"energy_pj_per_bit = {np.mean([result[3] for result in results]) * 1e12:.3f}")
+    print(f"delay_range_ui = {settings.delay_range / UI:.3f}")
 
 
 if __name__ == "__main__":

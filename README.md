@@ -54,6 +54,18 @@ worst of the four segments at the receiver pad.
 The offset figure comes from the `offset` bench of the same configuration,
 a fixed-seed mismatch run of rx_amp with one sampler (30 samples at typical).
 
+The configuration adds three rows of its own for faults found in the design
+reviews. They come from the same lane runs and from the `retimer` bench
+(`python -m wadiq.retimer_sweep`), which sweeps ph0's delay over one rxclk320
+period with both start states of the clock divider.
+
+| Own row | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Delay-line range in the lane's clock path (UI) | at least 2.25 at fast | 2.72 | 3.36 | 2.34 |
+| Least setup of the retimer hand-off (ps) | at least 200 | 345 | 321 | 354 |
+| Least hold of the retimer hand-off (ps) | at least 200 | 324 | 298 | 336 |
+| Wrong retimer bytes over the sweep | 0 | 0 | 0 | 0 |
+
 The lane's reference code, I and Q delay codes and edge_sel are not typed
 in and are not yet trained by the logic. At each corner the lane bench first
 runs two block decks on transistors: the driver into the channel and the
