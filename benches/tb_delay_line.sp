@@ -24,12 +24,14 @@ vclk     src    0      pulse(0 {vdd} 100p 40p 40p 741.25p 1562.5p)
 rclk     src    drive  50
 xbuffer  drive  in     vdd    0 clock_buffer
 xother   in     vdd    0      delay_line_load m=15
+vsensein in     inline 0
 
 * -----------------------------------------------------------------------------
 * Line on its own supply, loaded by the phase buffer
 * -----------------------------------------------------------------------------
-xline    in     out    c0 c1 c2 c3 c4 c5 c6 c7 c8 vline 0 delay_line
-xphases  out    0      ph0    ph1    ph2    ph3    vdd 0 phase_buffer
+xline    inline out    c0 c1 c2 c3 c4 c5 c6 c7 c8 vline 0 delay_line
+vsenseph out    phin   0
+xphases  phin   0      ph0    ph1    ph2    ph3    vdd 0 phase_buffer
 cload0   ph0    0      35f
 cload2   ph2    0      35f
 
@@ -44,7 +46,7 @@ vc4      s4     0      {vdd*bit4}
 vc5      s5     0      {vdd*bit5}
 vc6      s6     0      {vdd*bit6}
 vc7      s7     0      {vdd*bit7}
-vc8      s8     0      {vdd*bit8}
+vc8      s8     0      {vdd*bit8} ac 1
 rc0      s0     c0     1k
 rc1      s1     c1     1k
 rc2      s2     c2     1k
@@ -81,12 +83,27 @@ foreach value 0 255 511
   let fall_ps = (fall_out - fall_in)*1e12
   let skew_ps = (phase2 - fall_in)*1e12 - (phase0 - rise_in)*1e12
   let line_mw = -supply*v(vdd)[0]*1e3
+  let in_from  = fall_in - 300p
+  let in_to    = fall_in + 450p
+  let ph_from  = fall_out - 300p
+  let ph_to    = fall_out + 450p
+  meas tran charge_in integ i(vsensein) from=$&in_from to=$&in_to
+  meas tran charge_ph integ i(vsenseph) from=$&ph_from to=$&ph_to
+  let cin_line_ff  = abs(charge_in)/v(vdd)[0]*1e15
+  let cin_phase_ff = abs(charge_ph)/v(vdd)[0]*1e15
   echo code $value
-  print rise_ps fall_ps skew_ps line_mw
+  print rise_ps fall_ps skew_ps line_mw cin_line_ff cin_phase_ff
   if $value = 0
     let first = rise_out - rise_in
   end
 end
+
+* Code 8 pin capacitance with all switches on, at 10 MHz
+alterparam code = 511
+reset
+ac lin 1 10meg 10meg
+let c_code8_ff = mag(i(vc8))/(2*3.14159265*1e7)*1e15
+print c_code8_ff
 .endc
 
 .end

@@ -120,15 +120,17 @@ vguess   guess  0      {guess}
 rguess   guess  0      1meg
 
 * A 20 ps step limit keeps each code step within 0.2 ps of a 5 ps run.
-.tran 20p {(count+1)*slot}
+.tran 20p {(count+1)*slot+period}
 
 .control
 run
 
 * Delay from each line input to its phase, on the second rising edge of each
-* slot. An output edge earlier than the previous delay less 300 ps belongs to
-* an edge before it. The code-0 delay is below one period at every corner, so
-* a sweep from code 0 needs no guess.
+* slot. The search for the phase edge starts 50 ps short of the previous
+* delay, since an earlier edge belongs to the edge before. The code-0 delay
+* is below one period at every corner, so a sweep from code 0 needs no guess.
+* Delays come from trig and targ, as a meas result keeps only 7 digits and
+* an absolute time late in the sweep would lose the femtoseconds.
 let vh      = v(vdd)[0]/2
 let slot    = v(slotlen)[0]
 let lead    = v(leadby)[0]
@@ -137,25 +139,22 @@ let period  = slot/3
 let delay_i = vector(count)
 let delay_q = vector(count)
 let margin  = vector(count)
-let skip_i  = v(guess)[0]
-let skip_q  = v(guess)[0]
+let skip_i  = v(guess)[0] + 250p
+let skip_q  = v(guess)[0] + 250p
 let n       = 0
 while n < count - 0.5
-  let begin   = (n + 1)*slot + period
-  meas tran edge_i when v(in_i)=$&vh rise=1 td=$&begin
-  let begin   = begin + period/4
-  meas tran edge_q when v(in_q)=$&vh rise=1 td=$&begin
-  let after_i = edge_i + skip_i
-  let after_q = edge_q + skip_q
-  meas tran phase_i when v(ph0)=$&vh rise=1 td=$&after_i
-  meas tran phase_q when v(ph1)=$&vh rise=1 td=$&after_q
-  let after_i = phase_i - 700p
-  meas tran last_i when v(xpair.xline_i.b4)=$&vh rise=1 td=$&after_i
-  let delay_i[n] = phase_i - edge_i
-  let delay_q[n] = phase_q - edge_q
+  let from_i = (n + 1)*slot + period
+  let from_q = from_i + period/4
+  let to_i   = from_i + skip_i
+  let to_q   = from_q + skip_q
+  meas tran delay_line_i trig v(in_i) val=$&vh rise=1 td=$&from_i targ v(ph0) val=$&vh rise=1 td=$&to_i
+  meas tran delay_line_q trig v(in_q) val=$&vh rise=1 td=$&from_q targ v(ph1) val=$&vh rise=1 td=$&to_q
+  meas tran last_i when v(xpair.xline_i.b4)=$&vh rise=1 td=$&to_i
+  let delay_i[n] = delay_line_i
+  let delay_q[n] = delay_line_q
   let margin[n]  = (n + 2)*slot - lead - last_i
-  let skip_i = delay_i[n] - 300p
-  let skip_q = delay_q[n] - 300p
+  let skip_i = delay_i[n] - 50p
+  let skip_q = delay_q[n] - 50p
   let n = n + 1
 end
 

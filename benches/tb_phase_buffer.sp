@@ -4,6 +4,7 @@ phase buffer skew
 * =============================================================================
 
 vdd      vdd    0      {vdd}
+vphases  vphase 0      {vdd}
 
 * -----------------------------------------------------------------------------
 * I and Q, 90 degrees apart, through a delay-line output stage
@@ -24,7 +25,7 @@ xdqn     q      bq     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xdut     i q ph0 ph1 ph2 ph3 vdd 0 phase_buffer
+xdut     i q ph0 ph1 ph2 ph3 vphase 0 phase_buffer
 
 * -----------------------------------------------------------------------------
 * Loads: a sampler, 10 fF of retimer input and 50 um of wire on each phase
@@ -67,7 +68,7 @@ let skew_02_ps = delay_ph2_ps - delay_ph0_ps
 let skew_13_ps = delay_ph3_ps - delay_ph1_ps
 let skew_01_ps = delay_ph1_ps - delay_ph0_ps
 let edge_ph0_ps = (f0 - e0)*1e12
-meas tran iavg avg i(vdd) from=3.125n to=6.25n
+meas tran iavg avg i(vphases) from=3.125n to=6.25n
 let power_mw = -iavg*v(vdd)[0]*1e3
 print delay_ph0_ps delay_ph2_ps skew_02_ps skew_13_ps skew_01_ps edge_ph0_ps power_mw
 .endc

@@ -197,3 +197,18 @@ least setup (ps)               345      321      354
 least hold (ps)                324      298      336
 wrong bytes, both start states 0 of 40  0 of 40  0 of 38
 =============================  =======  =======  =======
+
+The delay line's range (DR-4 and SR-1) was read from the clock-path run that
+the ``lane`` bench makes at each corner before the lane itself
+(``signoff sim signoff/wadiq.toml lane``). It measures ph0 and ph1 against
+the buffered clock at codes 0, 64, 128 ... 448 and 511, with both lines
+loaded by the lane's own samplers and retimer. The step column is the mean
+step over each 64-code group, so it shows the spread along the line but not
+the largest single step, which the ``delaypair`` bench measures code by code.
+
+=============================  ===========  ===========  ===========
+Figure                         typical      slow         fast
+=============================  ===========  ===========  ===========
+range of I and of Q (UI)       2.724        3.363        2.341
+mean step per group (ps)       1.85 - 2.16  2.33 - 2.66  1.56 - 1.88
+=============================  ===========  ===========  ===========

@@ -105,6 +105,7 @@ Block figures and their corners are collected in `doc/design_review.rst` and
 |---|---|---|
 | `lane`, typical, code calculation and 4 segments | 64 min | 28 min |
 | `offset`, 30 samples | about 3.5 min | |
+| `retimer`, per corner | about 5 min | |
 | `python -m wadiq.channel` | 19 s | |
 | tests | 2 s | |
 
@@ -112,7 +113,8 @@ The lane at typical costs about four times the 15 CPU minutes that the plan
 allowed. It holds about 1,200 kit devices, and the many unrelated edges keep
 ngspice's step near 6 ps. The times were taken while other simulations
 shared the machine. The slow and fast lanes ran beside it and were not timed
-on their own.
+on their own. A whole `.ci/run` on a clean clone, with the three corners of
+every bench side by side on 8 cores, took about 40 minutes.
 
 ## 3. Set-up and use
 
