@@ -7,9 +7,10 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/wadiq.toml
 CORNER      ?= tt_1p20V_25C
+CORNERS     := tt_1p20V_25C,ss_1p14V_125C,ff_1p26V_m40C
 PACKAGES    := numpy scipy matplotlib pytest
 
-.PHONY: setup test channel lane signoff check plots clean
+.PHONY: setup test channel lane ref_dac signoff check plots clean
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -35,6 +36,9 @@ channel: setup
 
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+ref_dac: setup
+	signoff sim $(CONFIG) ref_dac_dnl --corner $(CORNERS) --out build/signoff/ref_dac
 
 # -----------------------------------------------------------------------------
 # Sign-off

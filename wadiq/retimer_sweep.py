@@ -20,9 +20,26 @@ UI = 390.625e-12
 PERIOD = 4 * UI
 EDGE = 40e-12
 STEP = 100e-12
-SAMPLER_DELAYS = (80e-12, 250e-12)
 DIVIDER_DELAY = 270e-12
+GUARD = 200e-12
 SEED = 11
+
+# sampler decisions: differential input of the slowest one, line step from
+# the reference that sets the fastest one
+SMALL_INPUT = 1e-3
+LARGE_LINE = 0.2
+REFERENCE = 0.25
+INPUT_EDGE = 80e-12
+FIRST_CLOCK = 1e-9
+# Large decisions set the latch. Each small one then either flips q or should
+# keep it, after a large or a small decision, because a 1 mV decision that
+# should keep q can flip it late. The last two give the fastest edges.
+DECISIONS = (("large", -1),
+             ("small", 1), ("small", -1), ("small", -1),
+             ("large", -1), ("small", -1),
+             ("large", 1), ("small", -1), ("small", 1), ("small", 1),
+             ("large", 1), ("small", 1),
+             ("large", -1), ("large", 1), ("large", -1))
 
 # edge_sel is high while rxclk320 rises this far after ph0, modulo 1562.5 ps
 SELECT_LOW = 550e-12
@@ -38,6 +55,189 @@ def edge_select(offset):
     a rising edge of ph0, both taken at the retimer's pins."""
     offset = offset % PERIOD
     return 1 if SELECT_LOW <= offset < SELECT_HIGH else 0
+
+
+# -----------------------------------------------------------------------------
+# Sampler decisions
+# -----------------------------------------------------------------------------
+
+@dataclass
+class SamplerTiming:
+    slow_rise: float                # clock to q, slowest q edge at SMALL_INPUT
+    slow_fall: float
+    fast_rise: float                # clock to q, fastest decision at full swing
+    fast_fall: float
+    edge: float                     # slowest q edge, as a 0-100 % ramp
+    small_input: float              # least input seen before a small decision
+    small_wrong: int = 0            # small decisions that left q against their input
+    small_count: int = 0
+
+    def delay(self, rising, slow):
+        if rising:
+            return self.slow_rise if slow else self.fast_rise
+        return self.slow_fall if slow else self.fast_fall
+
+    def figures(self):
+        return {"sampler_slow_rise_ps": self.slow_rise * 1e12,
+                "sampler_slow_fall_ps": self.slow_fall * 1e12,
+                "sampler_fast_rise_ps": self.fast_rise * 1e12,
+                "sampler_fast_fall_ps": self.fast_fall * 1e12,
+                "sampler_edge_ps": self.edge * 1e12,
+                "sampler_small_input_mv": self.small_input * 1e3,
+                "sampler_small_wrong": self.small_wrong,
+                "sampler_small_decisions": self.small_count}
+
+
+SAMPLER_PROBES = ["clk", "q", "inp", "inn"]
+
+
+def input_patterns(decisions=DECISIONS):
+    """Unit patterns of the small and the large decisions, each set while the
+    sampler's clock is low before its decision."""
+    small_times, small_values = [0.0], [0.0]
+    large_times, large_values = [0.0], [0.0]
+    for index, (size, sign) in enumerate(decisions):
+        small = float(sign) if size == "small" else 0.0
+        large = float(sign) if size == "large" else 0.0
+        if index == 0:
+            small_values[0], large_values[0] = small, large
+            continue
+        switch = FIRST_CLOCK + (index - 0.4) * PERIOD
+        for times, values, level in ((small_times, small_values, small),
+                                     (large_times, large_values, large)):
+            if level != values[-1]:
+                times += [switch - INPUT_EDGE / 2, switch + INPUT_EDGE / 2]
+                values += [values[-1], level]
+    return (np.array(small_times), np.array(small_values),
+            np.array(large_times), np.array(large_values))
+
+
+def sampler_deck(vdd, header, netlist, raw_name, decisions=DECISIONS):
+    """One sampler fed through 825 ohm. Two rx_amp instances give the input
+    common mode (line at the reference) and the full-swing difference (line
+    0.2 V above it) at the corner."""
+    small_times, small_values, large_times, large_values = input_patterns(decisions)
+    stop = FIRST_CLOCK + (len(decisions) - 0.3) * PERIOD
+    middle = "(v(middle_p)+v(middle_n))/2"
+    difference = f"0.5*(v(small)*{SMALL_INPUT} + v(large)*(v(high_p)-v(high_n)))"
+    lines = ["sampler decisions at 1 mV and at full swing",
+             f'.include "{header}"',
+             f'.include "{netlist}"',
+             f"vdd vdd 0 {vdd}",
+             f"vref ref_source 0 {REFERENCE}",
+             "rref ref_source vref 50",
+             f"vmiddle middle_source 0 {REFERENCE}",
+             "rmiddle middle_source middle_line 25",
+             "xmiddle middle_line vref middle_p middle_n vdd 0 rx_amp",
+             f"vhigh high_source 0 {REFERENCE + LARGE_LINE}",
+             "rhigh high_source high_line 25",
+             "xhigh high_line vref high_p high_n vdd 0 rx_amp",
+             pwl_source("vsmall", "small", "0", small_times, small_values),
+             pwl_source("vlarge", "large", "0", large_times, large_values),
+             f"binp inp_source 0 v = {middle} + {difference}",
+             f"binn inn_source 0 v = {middle} - {difference}",
+             "rinp inp_source inp 825 $ rx_amp load",
+             "rinn inn_source inn 825",
+             "cwinp inp 0 20f $ rx_amp output wire",
+             "cwinn inn 0 20f",
+             f"vclock clock_source 0 pulse(0 {vdd} {FIRST_CLOCK - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+             f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
+             "rclock clock_source clk 50",
+             "xsampler inp inn clk q qb vdd 0 sampler",
+             "cq q 0 5f $ rx_retimer input and wire",
+             "cqb qb 0 5f",
+             ".control",
+             "set filetype=binary",
+             f"tran 5p {stop:.6e}",
+             f"write {raw_name} " + " ".join(f"v({probe})" for probe in SAMPLER_PROBES),
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Decision:
+    size: str
+    sign: int
+    before: float                   # input difference just before the clock
+    level: int                      # q after the decision, 1 or 0
+    rising: bool = None             # q edge, None where q kept its level
+    delay: float = np.nan           # clock to q at mid-rail
+    edge: float = np.nan            # q 20-80 %
+
+
+def decision_times(plot, vdd, decisions=DECISIONS):
+    """Each decision after the first, which only sets the latch from its
+    unknown start. A large decision must leave q at its sign. A small one
+    may leave q either way, but q may cross mid-rail at most once."""
+    for probe in SAMPLER_PROBES:
+        if f"v({probe})" not in plot:
+            raise SweepError(f"v({probe}) missing from the sampler raw file")
+    time = plot["time"]
+    q = plot["v(q)"]
+    difference = plot["v(inp)"] - plot["v(inn)"]
+    clocks = crossings(time, plot["v(clk)"], vdd / 2, True)
+    if len(clocks) != len(decisions):
+        raise SweepError(f"the sampler clock rose {len(clocks)} times, not {len(decisions)}")
+    level = int(np.interp(clocks[1] - EDGE, time, q) > vdd / 2)
+    if decisions[0][0] == "large" and level != (decisions[0][1] > 0):
+        raise SweepError("the first sampler decision left q at the wrong level")
+    results = []
+    for index in range(1, len(decisions)):
+        size, sign = decisions[index]
+        begin = clocks[index]
+        end = clocks[index + 1] if index + 1 < len(clocks) else time[-1]
+
+        def inside(fraction, direction):
+            edges = crossings(time, q, fraction * vdd, direction)
+            return edges[(edges > begin) & (edges < end)]
+
+        middle = inside(0.5, None)
+        decision = Decision(size, sign, np.interp(begin - EDGE, time, difference), level)
+        if len(middle) > 1:
+            raise SweepError(f"sampler decision {index} made q cross mid-rail {len(middle)} times")
+        if len(middle) == 1:
+            decision.rising = not level
+            decision.level = 1 - level
+            decision.delay = middle[0] - begin
+            low = inside(0.2, decision.rising)
+            high = inside(0.8, decision.rising)
+            if len(low) != 1 or len(high) != 1:
+                raise SweepError(f"sampler decision {index}: q edge not complete before the next clock")
+            decision.edge = high[0] - low[0] if decision.rising else low[0] - high[0]
+        if size == "large" and decision.level != (sign > 0):
+            raise SweepError(f"sampler decision {index} at full swing left q at the wrong level")
+        level = decision.level
+        results.append(decision)
+    return results
+
+
+def sampler_timing(results):
+    """Slowest q edge of the small decisions, right or wrong, and fastest q
+    edge of the large ones, for each direction."""
+    def pick(size, rising, worst):
+        delays = [d.delay for d in results if d.size == size and d.rising is rising]
+        if not delays:
+            raise SweepError(f"no {size} decision moved q {'up' if rising else 'down'}")
+        return worst(delays)
+
+    for decision in results:
+        if np.sign(decision.before) != decision.sign:
+            raise SweepError(f"a {decision.size} decision saw an input of the wrong sign")
+        if decision.size == "small" and abs(abs(decision.before) / SMALL_INPUT - 1) > 0.1:
+            raise SweepError("a small decision saw an input more than 10 % off 1 mV")
+    small = [d for d in results if d.size == "small"]
+    return SamplerTiming(slow_rise=pick("small", True, max), slow_fall=pick("small", False, max),
+                         fast_rise=pick("large", True, min), fast_fall=pick("large", False, min),
+                         edge=max(d.edge for d in results if d.rising is not None) / 0.6,
+                         small_input=min(abs(d.before) for d in small),
+                         small_wrong=sum(1 for d in small if d.level != (d.sign > 0)),
+                         small_count=len(small))
+
+
+def measure_sampler(folder, header, netlist, vdd):
+    plot = run_ngspice(folder, "sampler", sampler_deck(vdd, header, netlist, "sampler.raw"))
+    return sampler_timing(decision_times(plot, vdd))
 
 
 # -----------------------------------------------------------------------------
@@ -65,12 +265,26 @@ def opening_offset(select):
     return PERIOD / 2 if select == 0 else 0.0
 
 
-def plan(state, select, vdd, step=STEP):
+def swept_delays(select, step=STEP):
+    """Delays over one rxclk320 period. A fixed edge_sel leaves out the
+    delays whose planned offset lies more than GUARD inside the other
+    edge_sel's range, because the figures never use those captures. GUARD
+    covers the divider's delay against its estimate at every corner."""
+    delays = np.arange(0.0, 2 * PERIOD - 1e-15, step)
+    if select == "rule":
+        return list(delays)
+    keep = [any(edge_select(DIVIDER_DELAY - delay + shift) == int(select)
+                for shift in (-GUARD, 0.0, GUARD)) for delay in delays]
+    return list(delays[keep])
+
+
+def plan(state, select, vdd, step=STEP, delays=None):
     """Give every ph0 cycle its delay so that the two pair-latch openings
     around each rxclk320 capture see the same delay, then step the delay
     over one rxclk320 period."""
     stimulus = Stimulus(state, select, vdd)
-    delays = list(np.arange(0.0, 2 * PERIOD - 1e-15, step))
+    if delays is None:
+        delays = list(np.arange(0.0, 2 * PERIOD - 1e-15, step))
     regime = 0
     capture = 2 if state == 0 else 3
     count = 0
@@ -100,7 +314,7 @@ def plan(state, select, vdd, step=STEP):
     return stimulus
 
 
-def edge_points(edges, initial, vdd):
+def edge_points(edges, initial, vdd, edge=EDGE):
     """PWL corners of a logic wave from its 50 % crossing times."""
     times = [0.0]
     values = [initial * vdd]
@@ -108,15 +322,17 @@ def edge_points(edges, initial, vdd):
     for time, new in edges:
         if new == level:
             continue
-        times += [time - EDGE / 2, time + EDGE / 2]
+        times += [time - edge / 2, time + edge / 2]
         values += [level * vdd, new * vdd]
         level = new
     return np.array(times), np.array(values)
 
 
-def sources(stimulus):
+def sources(stimulus, timing):
     """Bench sources: undelayed clock, the four phases, sampler outputs and
-    edge_sel, each behind its own resistor."""
+    edge_sel, each behind its own resistor. Each sampler output moves after
+    its phase by the sampler's own slowest or fastest decision, drawn with a
+    fixed seed."""
     vdd = stimulus.vdd
     cards = [f"vck ck_source 0 pulse(0 {vdd} {PERIOD - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
              f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
@@ -139,10 +355,13 @@ def sources(stimulus):
     generator = np.random.default_rng(SEED)
     for k in range(4):
         edges = []
+        level = 0
         for index, (rise, _, _) in enumerate(stimulus.cycles):
-            delay = SAMPLER_DELAYS[generator.integers(2)]
-            edges.append((rise + k * UI + delay, int(stimulus.bits[4 * index + k])))
-        times, values = edge_points(edges, 0, vdd)
+            slow = bool(generator.integers(2))
+            new = int(stimulus.bits[4 * index + k])
+            edges.append((rise + k * UI + timing.delay(new > level, slow), new))
+            level = new
+        times, values = edge_points(edges, 0, vdd, timing.edge)
         cards.append(pwl_source(f"vq{k}", f"q{k}_source", "0", times, values))
         cards.append(f"rq{k} q{k}_source q{k} 50")
 
@@ -170,7 +389,7 @@ PROBES = (["ck", "rxclk320", "ph0", "q0", "q1", "q2", "q3"]
           + ["xdut.pair_clock", "xdut.rxclock"])
 
 
-def deck(stimulus, header, netlist, raw_name):
+def deck(stimulus, timing, header, netlist, raw_name):
     vdd = stimulus.vdd
     state_level = vdd if stimulus.state else 0.0
     lines = [f"rx_retimer sweep, divider state {stimulus.state}, edge_sel {stimulus.select}",
@@ -183,7 +402,7 @@ def deck(stimulus, header, netlist, raw_name):
              "xdut q0 q1 q2 q3 ph0 ph1 ph2 ph3 rxclk320 edge_sel",
              "+ byte0 byte1 byte2 byte3 byte4 byte5 byte6 byte7 retimer_supply 0 rx_retimer"]
     lines += [f"cbyte{k} byte{k} 0 5f $ logic input and wire" for k in range(8)]
-    lines += sources(stimulus)
+    lines += sources(stimulus, timing)
     lines.append(f".ic v(xdivider.state)={state_level} v(xdivider.latch)={vdd - state_level} "
                  f"v(xdivider.pre)={vdd}")
     lines += [".control",
@@ -195,13 +414,13 @@ def deck(stimulus, header, netlist, raw_name):
     return "\n".join(lines) + "\n"
 
 
-def simulate(stimulus, folder, header, netlist, name):
+def run_ngspice(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     raw = folder / f"{name}.raw"
     if raw.exists():
         raw.unlink()
     path = folder / f"{name}.sp"
-    path.write_text(deck(stimulus, header, netlist, raw.name))
+    path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, text=True,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     (folder / f"{name}.log").write_text(result.stdout)
@@ -210,6 +429,10 @@ def simulate(stimulus, folder, header, netlist, name):
     if result.returncode != 0 or failed or not raw.exists():
         raise SweepError(f"ngspice failed on {path}: {(failed or ['no raw file'])[0]}")
     return last_plot(raw)
+
+
+def simulate(stimulus, timing, folder, header, netlist, name):
+    return run_ngspice(folder, name, deck(stimulus, timing, header, netlist, f"{name}.raw"))
 
 
 # -----------------------------------------------------------------------------
@@ -418,14 +641,16 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
+    timing = measure_sampler(folder, header, netlist, vdd)
+
     # The second start state only has to show correct bytes, so it steps
     # four times as far with the rule's edge_sel.
     runs = []
     powers = []
     for state, select, step in ((0, "0", STEP), (0, "1", STEP), (1, "rule", 4 * STEP)):
         name = f"state{state}_select{select}"
-        stimulus = plan(state, select, vdd, step)
-        plot = simulate(stimulus, folder, header, netlist, name)
+        stimulus = plan(state, select, vdd, step, swept_delays(select, step))
+        plot = simulate(stimulus, timing, folder, header, netlist, name)
         captures = analyse(plot, stimulus)
         if len(captures) < PERIOD / step:
             raise SweepError(f"{name}: only {len(captures)} clean captures")
@@ -436,6 +661,7 @@ def main():
         print(f"state{state}_select{select}_byte_errors = {errors}")
 
     figures = summary(runs)
+    figures.update(timing.figures())
     figures["retimer_power_mw"] = np.mean(powers) * 1e3
     figures["sweep_cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for name, value in figures.items():
