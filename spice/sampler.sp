@@ -20,10 +20,12 @@ xminn   right  inn  tail   vdd sg13_lv_pmos w=6u   l=0.13u ng=2
 * -----------------------------------------------------------------------------
 * Regenerative latch
 * -----------------------------------------------------------------------------
+* Both latch pairs sit near threshold while the outputs pause near mid-rail,
+* so the regeneration time there is set by their width against the load.
 xmlatpa outa   outb left   vdd sg13_lv_pmos w=4u   l=0.13u ng=2 $ carries the regeneration current
 xmlatpb outb   outa right  vdd sg13_lv_pmos w=4u   l=0.13u ng=2
-xmlatna outa   outb vss    vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ light load on the outputs
-xmlatnb outb   outa vss    vss sg13_lv_nmos w=0.8u l=0.13u ng=1
+xmlatna outa   outb vss    vss sg13_lv_nmos w=1.6u l=0.13u ng=1 $ 53 ps regeneration at slow, 0.8u gave 72
+xmlatnb outb   outa vss    vss sg13_lv_nmos w=1.6u l=0.13u ng=1
 
 * -----------------------------------------------------------------------------
 * Reset low while clk is low
@@ -36,23 +38,25 @@ xmrstb  outb   clkb vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * -----------------------------------------------------------------------------
 * Set and reset drivers
 * -----------------------------------------------------------------------------
-* Both latch outputs pause near 0.5 V before they split. The trip point is
-* placed above that pause, so the losing set line stays above mid-rail even
-* with 1 mV at the input.
-xmseta  seta   outa vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ trip point above the pause
+* The set inverters are the only load outside the latch. Their outputs sit
+* at vdd through every reset whatever q holds, so the load is the same for
+* every decision. The trip point lies close to the mid-rail pause, yet the
+* losing set line stays above 0.8 V down to 0.05 mV of input at every corner,
+* because the losing output turns back before its inverter moves far.
+xmseta  seta   outa vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 $ 1.5u gave 13 ps more at slow
 xmsetan seta   outa vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xmsetb  setb   outb vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmsetb  setb   outb vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
 xmsetbn setb   outb vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * -----------------------------------------------------------------------------
 * NAND SR latch
 * -----------------------------------------------------------------------------
-xmqp1   q      setb vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1 $ small, 5 fF retimer load
-xmqp2   q      qb   vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmqn1   q      qb   stackq vss sg13_lv_nmos w=1u   l=0.13u ng=1
+xmqp1   q      setb vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ q rises 20 ps sooner than with 1u
+xmqp2   q      qb   vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ keeper, overdriven by the assist
+xmqn1   q      qb   stackq vss sg13_lv_nmos w=1u   l=0.13u ng=1 $ small, 5 fF retimer load
 xmqn2   stackq setb vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xmqbp1  qb     seta vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
-xmqbp2  qb     q    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+xmqbp1  qb     seta vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmqbp2  qb     q    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmqbn1  qb     q    stackb vss sg13_lv_nmos w=1u   l=0.13u ng=1
 xmqbn2  stackb seta vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
 
@@ -60,8 +64,17 @@ xmqbn2  stackb seta vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
 * Pull-down assists
 * -----------------------------------------------------------------------------
 * Without these the falling output waits for the rising one through a second
-* NAND. Each assist pulls its output down straight from the winning latch node.
-xmasq   q      outa vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1 $ balances the rise and fall of q
-xmasqb  qb     outb vss    vss sg13_lv_nmos w=1u   l=0.13u ng=1
+* NAND. Each assist is driven from its set line through one more inverter,
+* never from the latch output. An assist gated by outa, with its drain on q,
+* loads outa by q's state, which moved each threshold 1 to 2.6 mV towards a
+* flip. Dummy gates on the opposite output cancel that at one size only (0.5u
+* still left 0.19 mV at fast, 1u reversed it). The inverter costs a gate delay
+* on the fall, and what remains is within 0.04 mV at every corner.
+xmdrva  drva   seta vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 $ fall within 3 ps of rise at slow
+xmdrvan drva   seta vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmdrvb  drvb   setb vdd    vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xmdrvbn drvb   setb vss    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmasq   q      drva vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmasqb  qb     drvb vss    vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 .ends sampler
