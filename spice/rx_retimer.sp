@@ -10,20 +10,20 @@
 * -----------------------------------------------------------------------------
 xmph0_ap      ph0_bar          ph0              vdd              vdd sg13_lv_pmos w=1u    l=0.13u ng=1 $ same load on every phase
 xmph0_an      ph0_bar          ph0              vss              vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ same load on every phase
-xmph0_bp      clock0           ph0_bar          vdd              vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ two flops and a gate
-xmph0_bn      clock0           ph0_bar          vss              vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ two flops and a gate
+xmph0_bp      clock0           ph0_bar          vdd              vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ one flop and a gate
+xmph0_bn      clock0           ph0_bar          vss              vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ one flop and a gate
 xmph1_ap      ph1_bar          ph1              vdd              vdd sg13_lv_pmos w=1u    l=0.13u ng=1 $ same load on every phase
 xmph1_an      ph1_bar          ph1              vss              vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ same load on every phase
-xmph1_bp      clock1           ph1_bar          vdd              vdd sg13_lv_pmos w=1u    l=0.13u ng=1 $ one gate
-xmph1_bn      clock1           ph1_bar          vss              vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ one gate
+xmph1_bp      clock1           ph1_bar          vdd              vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ one flop and a gate, as ph0 and ph3
+xmph1_bn      clock1           ph1_bar          vss              vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ one flop and a gate, as ph0 and ph3
 xmph2_ap      ph2_bar          ph2              vdd              vdd sg13_lv_pmos w=1u    l=0.13u ng=1 $ same load on every phase
 xmph2_an      ph2_bar          ph2              vss              vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ same load on every phase
 xmph2_bp      clock2           ph2_bar          vdd              vdd sg13_lv_pmos w=4u    l=0.13u ng=1 $ eight flops and a gate
 xmph2_bn      clock2           ph2_bar          vss              vss sg13_lv_nmos w=2u    l=0.13u ng=1 $ eight flops and a gate
 xmph3_ap      ph3_bar          ph3              vdd              vdd sg13_lv_pmos w=1u    l=0.13u ng=1 $ same load on every phase
 xmph3_an      ph3_bar          ph3              vss              vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ same load on every phase
-xmph3_bp      clock3           ph3_bar          vdd              vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ two flops and a gate
-xmph3_bn      clock3           ph3_bar          vss              vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ two flops and a gate
+xmph3_bp      clock3           ph3_bar          vdd              vdd sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ one flop and a gate
+xmph3_bn      clock3           ph3_bar          vss              vss sg13_lv_nmos w=0.75u l=0.13u ng=1 $ one flop and a gate
 xmrx_ap       rxclk320_bar     rxclk320         vdd              vdd sg13_lv_pmos w=1u    l=0.13u ng=1 $ small load on the port clock
 xmrx_an       rxclk320_bar     rxclk320         vss              vss sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ small load on the port clock
 xmrx_bp       rxclock          rxclk320_bar     vdd              vdd sg13_lv_pmos w=4u    l=0.13u ng=1 $ eight output flops
@@ -33,9 +33,10 @@ xmrx_bn       rxclock          rxclk320_bar     vss              vss sg13_lv_nmo
 * Sampler outputs
 * -----------------------------------------------------------------------------
 * The flops are dynamic TSPC flops and hold data only while their clocks run.
-* Each sampler output is caught at least two UI after its decision. q0 and q1
-* are caught on ph3 and q2 on ph0, while q3 goes straight to the group
-* register on ph2.
+* Each sampler output is caught three UI after its decision, on the phase
+* before its own (q0 on ph3, q1 on ph0, q2 on ph1), and q3 goes straight to
+* the group register on ph2. Two UI was too short for a 1 mV decision, which
+* takes up to 686 ps at slow process, 1.14 V and -40 C.
 
 xmcatch0_d1   catch0_stack1    q0               vdd              vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ data pull-up
 xmcatch0_c1   catch0_latch     clock3           catch0_stack1    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ opens while clock low
@@ -48,23 +49,23 @@ xmcatch0_c3   catch0_bar       clock3           catch0_stack3    vss sg13_lv_nmo
 xmcatch0_y0   catch0_stack3    catch0_pre       vss              vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
 
 xmcatch1_d1   catch1_stack1    q1               vdd              vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ data pull-up
-xmcatch1_c1   catch1_latch     clock3           catch1_stack1    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ opens while clock low
+xmcatch1_c1   catch1_latch     clock0           catch1_stack1    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ opens while clock low
 xmcatch1_d0   catch1_latch     q1               vss              vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ data pull-down
-xmcatch1_pre  catch1_pre       clock3           vdd              vdd sg13_lv_pmos w=0.4u  l=0.13u ng=1 $ precharge
+xmcatch1_pre  catch1_pre       clock0           vdd              vdd sg13_lv_pmos w=0.4u  l=0.13u ng=1 $ precharge
 xmcatch1_x    catch1_pre       catch1_latch     catch1_stack2    vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 $ discharge beats stage 3
-xmcatch1_c2   catch1_stack2    clock3           vss              vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 $ discharge beats stage 3
+xmcatch1_c2   catch1_stack2    clock0           vss              vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 $ discharge beats stage 3
 xmcatch1_y1   catch1_bar       catch1_pre       vdd              vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ holds output high
-xmcatch1_c3   catch1_bar       clock3           catch1_stack3    vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
+xmcatch1_c3   catch1_bar       clock0           catch1_stack3    vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
 xmcatch1_y0   catch1_stack3    catch1_pre       vss              vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
 
 xmcatch2_d1   catch2_stack1    q2               vdd              vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ data pull-up
-xmcatch2_c1   catch2_latch     clock0           catch2_stack1    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ opens while clock low
+xmcatch2_c1   catch2_latch     clock1           catch2_stack1    vdd sg13_lv_pmos w=0.5u  l=0.13u ng=1 $ opens while clock low
 xmcatch2_d0   catch2_latch     q2               vss              vss sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ data pull-down
-xmcatch2_pre  catch2_pre       clock0           vdd              vdd sg13_lv_pmos w=0.4u  l=0.13u ng=1 $ precharge
+xmcatch2_pre  catch2_pre       clock1           vdd              vdd sg13_lv_pmos w=0.4u  l=0.13u ng=1 $ precharge
 xmcatch2_x    catch2_pre       catch2_latch     catch2_stack2    vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 $ discharge beats stage 3
-xmcatch2_c2   catch2_stack2    clock0           vss              vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 $ discharge beats stage 3
+xmcatch2_c2   catch2_stack2    clock1           vss              vss sg13_lv_nmos w=0.8u  l=0.13u ng=1 $ discharge beats stage 3
 xmcatch2_y1   catch2_bar       catch2_pre       vdd              vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ holds output high
-xmcatch2_c3   catch2_bar       clock0           catch2_stack3    vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
+xmcatch2_c3   catch2_bar       clock1           catch2_stack3    vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
 xmcatch2_y0   catch2_stack3    catch2_pre       vss              vss sg13_lv_nmos w=0.4u  l=0.13u ng=1 $ weak, limits glitch
 
 * -----------------------------------------------------------------------------
@@ -354,7 +355,7 @@ cwclock2       clock2           vss 8f   $ ph2 to eight flops, 40 um
 cwrxclock      rxclock          vss 8f   $ rxclk320 to eight flops, 40 um
 cwpair_clock   pair_clock       vss 8f   $ pulse to eight latches, 40 um
 cwclock0       clock0           vss 3f   $ ph0 to a flop and a gate, 15 um
-cwclock1       clock1           vss 3f   $ ph1 to a gate, 15 um
-cwclock3       clock3           vss 3f   $ ph3 to two flops and a gate, 15 um
+cwclock1       clock1           vss 3f   $ ph1 to a flop and a gate, 15 um
+cwclock3       clock3           vss 3f   $ ph3 to a flop and a gate, 15 um
 
 .ends rx_retimer

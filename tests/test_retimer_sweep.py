@@ -6,11 +6,12 @@ import numpy as np
 import pytest
 
 from wadiq.retimer_sweep import (DECISIONS, DIVIDER_DELAY, EDGE, FIRST_CLOCK, GUARD, PERIOD,
-                                 SELECT_HIGH, SELECT_LOW,
+                                 SELECT_HIGH, SELECT_LOW, SHUNT,
                                  SMALL_INPUT, STEP, UI, Capture, SamplerTiming, SweepError,
-                                 analyse, crossings, decision_times, edge_points, edge_select,
-                                 input_patterns, margins, plan, sampler_deck, sampler_timing,
-                                 sources, summary, supply_power, swept_delays)
+                                 analyse, crossings, deck, decision_times, edge_points,
+                                 edge_select, handoffs, input_patterns, margins, plan,
+                                 sampler_deck, sampler_timing, sources, summary, supply_power,
+                                 swept_delays)
 
 
 def capture(select, offset, setup, hold, byte_ok=True):
@@ -148,6 +149,24 @@ def test_plan_with_the_rule_loses_few_delays():
     assert len(counts) == 32 and sum(count >= 2 for count in counts) >= 28
     for rise, _, chosen in stimulus.cycles:
         assert chosen in (0, 1)
+
+
+def test_each_sampler_is_caught_three_ui_after_its_decision():
+    pairs, rising = handoffs()["sampler"]
+    assert rising
+    assert [data for data, _ in pairs] == ["q0", "q1", "q2", "q3"]
+    for k, (_, clock) in enumerate(pairs):
+        phase = int(clock.removeprefix("xdut.clock"))
+        assert (phase - k) % 4 == 3
+
+
+def test_handoff_deck_shunts_every_node_once():
+    timing = SamplerTiming(500e-12, 450e-12, 200e-12, 150e-12, 100e-12, 1e-3)
+    lines = deck(plan(0, "0", 1.2), timing, "header.spice", "cells.spice", "run.raw").splitlines()
+    assert SHUNT == ".option rshunt=1e12"
+    assert lines.count(SHUNT) == 1
+    assert lines.index(SHUNT) < lines.index(".control")
+    assert any(line.endswith(" rx_retimer") for line in lines)
 
 
 def test_analyse_refuses_a_missing_probe():

@@ -379,6 +379,10 @@ def sources(stimulus, timing):
 # Deck
 # -----------------------------------------------------------------------------
 
+# At slow process and -40 C the divider's off stacks leak too little for an
+# operating point, KLU or not, so 1 pS ties every node to ground.
+SHUNT = ".option rshunt=1e12"
+
 PROBES = (["ck", "rxclk320", "ph0", "q0", "q1", "q2", "q3"]
           + [f"byte{k}" for k in range(8)]
           + [f"xdut.clock{k}" for k in range(4)]
@@ -395,6 +399,7 @@ def deck(stimulus, timing, header, netlist, raw_name):
     lines = [f"rx_retimer sweep, divider state {stimulus.state}, edge_sel {stimulus.select}",
              f'.include "{header}"',
              f'.include "{netlist}"',
+             SHUNT,
              f"vdd vdd 0 {vdd}",
              "xdivider ck rxclk320 vdd 0 clock_divider",
              "cother rxclk320 0 50f $ rxclk320 pins of 15 more lanes (3 fF) and the logic",
@@ -489,8 +494,8 @@ def handoffs():
     """Each register that takes data from another clock: its data nets, its
     clock net and whether it captures on the clock's rising edge."""
     return {
-        "sampler": ([("q0", "xdut.clock3"), ("q1", "xdut.clock3"),
-                     ("q2", "xdut.clock0"), ("q3", "xdut.clock2")], True),
+        "sampler": ([("q0", "xdut.clock3"), ("q1", "xdut.clock0"),
+                     ("q2", "xdut.clock1"), ("q3", "xdut.clock2")], True),
         "catch": ([(f"xdut.catch{k}_bar", "xdut.clock2") for k in range(3)], True),
         "pair": ([(f"xdut.held{k}", "xdut.pair_clock") for k in range(4)]
                  + [(f"xdut.group{k}", "xdut.pair_clock") for k in range(4)], False),
