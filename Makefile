@@ -8,9 +8,9 @@ PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/wadiq.toml
 CORNER      ?= tt_1p20V_25C
 CORNERS     := tt_1p20V_25C,ss_1p14V_125C,ff_1p26V_m40C
-PACKAGES    := numpy scipy matplotlib pytest
+PACKAGES    := numpy scipy matplotlib pytest cocotb==2.1.0
 
-.PHONY: setup test channel lane ref_dac signoff check plots clean
+.PHONY: setup test channel lane lint ref_dac signoff check plots clean
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -37,6 +37,14 @@ channel: setup
 lane: setup
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+RTL_FILES := rtl/wadiq_pkg.sv rtl/wadiq_microcode_pkg.sv \
+             $(filter-out %_pkg.sv,$(wildcard rtl/*.sv))
+
+lint:
+	python3 rtl/microcode.py --check
+	verilator --lint-only -Wall --top-module wadiq_port $(RTL_FILES)
+	yosys -q -p 'read_slang $(RTL_FILES); hierarchy -top wadiq_port; proc; select -assert-none t:$$dlatch t:$$sr'
+
 ref_dac: setup
 	signoff sim $(CONFIG) ref_dac_dnl --corner $(CORNERS) --out build/signoff/ref_dac
 
@@ -52,7 +60,54 @@ signoff: setup
 	    signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test lint signoff
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Model parameter tables
+# -----------------------------------------------------------------------------
+# Each table comes from the transistor blocks at its corner, about 3 CPU
+# minutes each. make -j2 tables runs two corners at once.
+
+TABLE_CORNERS := tt_1p20V_25C ss_1p14V_125C ff_1p26V_m40C
+TABLES        := $(TABLE_CORNERS:%=model/tables/%.json)
+
+.PHONY: tables $(TABLES)
+
+tables: $(TABLES)
+
+$(TABLES): model/tables/%.json: setup
+	signoff sim benches/model.toml characterise --corner $* --out build/tables/$* -j 1
+	mkdir -p model/tables
+	cp build/tables/$*/spec/characterise/$*/table.json $@
+
+# -----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# -----------------------------------------------------------------------------
+# About 50 CPU minutes, two simulations at a time. The slow corner in the cold
+# needs a 1 pS shunt on every node for an operating point of two decks.
+
+CROSSED        := benches/crossed.toml
+CROSSED_BLOCKS := tx_driver tx_mux tx_retimer pad_esd rx_term ref_dac rx_amp sampler \
+                  clock_converter clock_buffer clock_divider delay_line phase_buffer
+CROSSED_OUT    := build/crossed
+
+.PHONY: crossed crossed_blocks crossed_lanes
+
+crossed: crossed_blocks crossed_lanes
+
+crossed_blocks: setup
+	signoff sim $(CROSSED) $(CROSSED_BLOCKS) retimer --corner ss_1p14V_m40C --samples 0 \
+	    -D options=rshunt=1e12 --out $(CROSSED_OUT)/ss_cold -j 2
+	signoff sim $(CROSSED) $(CROSSED_BLOCKS) retimer --corner ff_1p14V_125C --samples 0 \
+	    --out $(CROSSED_OUT)/ff_hot -j 2
+	signoff sim $(CROSSED) offset --corner ff_1p14V_125C --samples 30 --out $(CROSSED_OUT)/ff_hot_offset -j 2
+	signoff sim $(CROSSED) $(CROSSED_BLOCKS) --corner tt_rcwcs_1p20V_25C --samples 0 --out $(CROSSED_OUT)/rcwcs -j 2
+	signoff sim $(CROSSED) $(CROSSED_BLOCKS) --corner tt_rcbcs_1p20V_25C --samples 0 --out $(CROSSED_OUT)/rcbcs -j 2
+
+crossed_lanes: setup
+	signoff sim $(CROSSED) crossed_lane --corner tt_tx1p14V_rx1p26V_25C --out $(CROSSED_OUT)/split_low_high -j 1
+	signoff sim $(CROSSED) crossed_lane crossed_lane_receive --corner tt_tx1p26V_rx1p14V_25C \
+	    --out $(CROSSED_OUT)/split_high_low -j 2

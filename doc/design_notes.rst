@@ -188,10 +188,35 @@ says otherwise.
    The decks use KLU, which also cut the factor time by a factor of four.
 
 6.5 Cost of the transistor lane
-   The lane holds about 1,200 kit devices. Each PSP evaluation costs about
-   12 us, and the many unrelated edges (eight transmit phases, data,
-   neighbours, delayed receive clocks) keep the step near 6 ps, so 10 ns of
-   lane cost about 100 CPU seconds. One 260 ns run did not finish within the
-   bench's 60-minute limit. The lane now runs as four segments of 192 bits,
-   each from its own operating point with 12 ns of warm-up, side by side as
-   four single-threaded ngspice processes.
+   The lane holds about 1,200 kit devices (702 NMOS, 399 PMOS, 120 rppd).
+   A PSP103 evaluation costs 10.5 us per device and Newton iteration and an
+   rppd 1.9 us (a chain of 400 inverters and one of 400 resistors), so one
+   iteration of the lane costs 12 to 17 ms, depending on how loaded the
+   machine is. One 260 ns run did not finish within the bench's 60-minute
+   limit, and the first lane ran as four segments of 192 bits side by side,
+   which cost about 64 CPU minutes at typical.
+
+6.6 Where the lane's steps go
+   A profile of 20 ns of the lane at typical with the first settings
+   (``.tran 10p``, KLU) gave 3,546 accepted and 490 rejected steps with a
+   median of 5.8 ps and 3.5 Newton iterations a step. 18 % of the steps were
+   shorter than 2 ps and fell just after source breakpoints, because the
+   phases, the byte data (200 ps after clk320) and the neighbours (80 ps
+   late) had no common time grid. Every bench edge now starts on a grid of
+   half a UI, which removed 5 % of the steps. The channels' LC sections
+   account for about 17 % of the steps (found by shorting them in a copy),
+   and the rest comes from the switching of the circuit itself, so a larger
+   maximum step gave nothing. Against a reference run (reltol 1e-4, 2 ps
+   steps) over 9 ns, ``reltol=2e-3 trtol=25`` took 48 % fewer iterations
+   and delayed every edge by 7 to 13 ps, clock and data alike, with every
+   edge within 2 ps of the mean shift. The eye and the bit count don't
+   depend on a common delay, so the lane runs with these options.
+   ``method=gear`` took 18 % more iterations.
+
+6.7 One run instead of four segments
+   Each segment paid for its own operating point (about 30 s) and 12 ns of
+   warm-up. Sampling the bytes from 1.2 ns showed no error at all, so the
+   lane now runs as one stretch of 67 bytes from one operating point and
+   starts comparing after 4 ns. It compares 521 bits at typical and costs
+   about 20 CPU minutes (1,233 s at a load of 7 on 8 cores) against 64
+   before.

@@ -10,7 +10,8 @@ WADIQ design review record
 ===========
 
 The plan was reviewed twice before design work, by readers who had only the
-requirements and the plan. Each finding below was worked as a concrete case
+requirements and the plan, and the first lane on transistors was read once
+more (LR-1 to LR-4). Each finding below was worked as a concrete case
 and fixed in the plan, and none eased a limit. The last column names the run
 or test that covers the finding, or the pending item that will, and
 section 3 gives the figures of the runs made so far.
@@ -145,6 +146,46 @@ section 3 gives the figures of the runs made so far.
      - Codes per UI are measured again in tracking bursts, rescaling the
        edge-to-centre offset and the jump.
      - Model ramp with a jump in each direction (pending item ``model``).
+   * - LR-1
+     - The lane bench cost about 64 CPU minutes at typical, five CPU seconds
+       a simulated bit, and the delaypair bench about half an hour a corner,
+       so three corners with training, the clockpath and model benches and
+       the faults' reruns would take CI past 120 minutes on two cores.
+     - serious
+     - The lane's steps were profiled (design notes 6.5 to 6.7). It runs as
+       one stretch from one operating point, with every bench edge on a grid
+       of half a UI and looser simulator tolerances whose common delay was
+       measured against a reference run. No block was made less real.
+     - CPU table in the README from the final CI run, and the total CPU
+       time that ``.ci/run`` prints.
+   * - LR-2
+     - The pad eye is 0.98 to 0.99 UI at every corner and is set by the
+       channel alone, so agreement there would pass with any amplifier,
+       sampler or clock path.
+     - serious
+     - ``eye_width_error_pct`` is the worse of the pad eye and the eye at
+       rx_amp's differential output, model against transistors at the same
+       corner and on the same bits.
+     - Row ``model_agreement`` at three corners. The planted fault
+       ``fault_amp_load`` moves the model's amplifier-output eye.
+   * - LR-3
+     - ref_dac is an R-2R ladder, not the specification's resistor string,
+       and its legs carry unequal switch resistances, so its monotonicity
+       depends on corner and mismatch.
+     - moderate
+     - The ladder stays, with 2 um resistors and wider switches. A string
+       would add about 130 switches to each of the lane's three DACs.
+     - Own rows ``ref_dac_dnl`` and ``ref_dac_monotonic``, 30 fixed-seed
+       mismatch samples at each of the three corners.
+   * - LR-4
+     - The retimer sweep assumed a sampler clock-to-q of 80 or 250 ps, while
+       the sampler resolves 10 mV in 424 ps at slow.
+     - moderate
+     - The sweep first runs one real sampler at 1 mV and uses its slowest
+       decision. That run showed decisions that depended on the previous
+       one (design note 3.9), which was fixed in the sampler.
+     - Own rows ``retimer_setup``, ``retimer_hold`` and ``retimer_bytes`` at
+       three corners.
 
 2. Second review
 ================
@@ -190,13 +231,13 @@ edge_sel and sampler clock-to-q of 80 or 250 ps, and repeats with the
 divider's other start state. Setup and hold are the least over every
 hand-off register, where the rule picks edge_sel.
 
-=============================  =======  =======  =======
-Figure                         typical  slow     fast
-=============================  =======  =======  =======
-least setup (ps)               345      321      354
-least hold (ps)                324      298      336
-wrong bytes, both start states 0 of 40  0 of 40  0 of 38
-=============================  =======  =======  =======
+==============================  =======  =======  =======
+Figure                          typical  slow     fast
+==============================  =======  =======  =======
+least setup (ps)                345      321      354
+least hold (ps)                 324      298      336
+wrong bytes, both start states  0 of 40  0 of 40  0 of 38
+==============================  =======  =======  =======
 
 The delay line's range (DR-4 and SR-1) was read from the clock-path run that
 the ``lane`` bench makes at each corner before the lane itself

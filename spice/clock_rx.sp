@@ -28,5 +28,9 @@ xamp_q    pad_q vref_q ampp_q ampn_q vdd vss     rx_amp
 xconv_q   ampp_q ampn_q conv_q vdd vss           clock_converter
 xbuf_q    conv_q ck_q vdd vss                    clock_buffer
 xother_q  ck_q vdd vss                           delay_line_load m=15
+* A second divider puts the same load on ck_q as the port's divider puts on
+* ck_i. Without it the Q clock's duty came out 4 ps longer than I's, which
+* goes straight into the falling pair's I/Q error. Its output is unused.
+xdummy_q  ck_q spare320 vdd vss                  clock_divider
 
 .ends clock_rx

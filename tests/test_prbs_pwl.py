@@ -48,4 +48,4 @@ def test_pwl_source_card():
     card = pwl_source("vdata", "a", "0", [0.0, 1e-9], [0.0, 1.2], per_line=1)
     assert card.splitlines()[0] == "vdata a 0 pwl("
     assert card.splitlines()[-1] == "+ )"
-    assert "+ 1.000000e-09 1.2" in card
+    assert "+ 1.000000000e-09 1.2" in card

@@ -24,7 +24,7 @@ def bit_points(bits, period, edge, low, high, start=0.0):
 
 def pwl_source(name, plus, minus, times, values, per_line=6):
     """An ngspice voltage source card with continuation lines."""
-    pairs = [f"{t:.6e} {v:.6g}" for t, v in zip(times, values)]
+    pairs = [f"{t:.9e} {v:.6g}" for t, v in zip(times, values)]
     lines = [f"{name} {plus} {minus} pwl("]
     for index in range(0, len(pairs), per_line):
         lines.append("+ " + " ".join(pairs[index:index + per_line]))
