@@ -1,6 +1,6 @@
-delay line edges and power
+delay line edges, range and power
 * =============================================================================
-* tb_delay_line.sp  delay line edges and power at three codes
+* tb_delay_line.sp  delay line edges, range and power at three codes
 * =============================================================================
 
 .param code = 0
@@ -62,6 +62,8 @@ rc8      s8     c8     1k
 .control
 let vh = 0
 let first = 0
+let rise_code0 = 0
+let fall_code0 = 0
 
 * Codes 0, 255 and 511, each from its own operating point. The line needs
 * about two periods to settle after start-up, so edges from 6 ns on are used.
@@ -95,8 +97,19 @@ foreach value 0 255 511
   print rise_ps fall_ps skew_ps line_mw cin_line_ff cin_phase_ff
   if $value = 0
     let first = rise_out - rise_in
+    let rise_code0 = rise_ps
+    let fall_code0 = fall_ps
   end
 end
+
+* Range from code 0 to 511 in UI of 390.625 ps, the shorter edge judged
+let range_rise_ui = (rise_ps - rise_code0)/390.625
+let range_fall_ui = (fall_ps - fall_code0)/390.625
+let range_ui = range_rise_ui
+if range_fall_ui lt range_rise_ui
+  let range_ui = range_fall_ui
+end
+print range_rise_ui range_fall_ui range_ui
 
 * Code 8 pin capacitance with all switches on, at 10 MHz
 alterparam code = 511

@@ -1,6 +1,6 @@
 tb_rx_amp
 * =============================================================================
-* tb_rx_amp.sp  rx_amp gain, bandwidth and input range
+* tb_rx_amp.sp  rx_amp gain, bandwidth, noise and input range
 * =============================================================================
 
 * -----------------------------------------------------------------------------
@@ -87,6 +87,18 @@ while index lt 71
   let index = index + 1
 end
 print range_low_v range_high_v
+
+* -----------------------------------------------------------------------------
+* Noise at the reference
+* -----------------------------------------------------------------------------
+* The output noise is integrated far past the amplifier's poles and referred
+* to the input by the gain at 1 MHz. The 25 and 50 ohm sources are counted.
+alter vstep dc = 0
+alter vcm dc = 0.25
+noise v(outp,outn) vstep dec 20 1meg 100g
+let out_noise_mv   = onoise_total*1000
+let input_noise_uv = onoise_total/ac1.gain*1e6
+print out_noise_mv input_noise_uv
 .endc
 
 .end

@@ -12,7 +12,7 @@ vdd     vdd    0     {vdd}
 vss     vss    0     0
 
 * -----------------------------------------------------------------------------
-* Inputs through 825 ohm, standing for the rx_amp loads
+* Inputs through 670 ohm, standing for the rx_amp loads
 * -----------------------------------------------------------------------------
 * Each differential level is set while clk is low and held over one decision:
 * +100, -100, +100, -100, +10, -10, +2, -2, +10 and -10 mV.
@@ -36,8 +36,8 @@ vinn    srcn   0     pwl(0 {cm-big}
 + 10.875n {cm-tiny}  10.895n {cm+tiny}
 + 12.4375n {cm+tiny} 12.4575n {cm-small}
 + 14.000n {cm-small} 14.020n {cm+small})
-rinp    srcp   inp   825
-rinn    srcn   inn   825
+rinp    srcp   inp   670
+rinn    srcn   inn   670
 
 * -----------------------------------------------------------------------------
 * Clock from a phase buffer: 640 MHz, 30 ps edges, 50 ohm
@@ -76,10 +76,10 @@ bonep   srcop  0     v = cm + big*v(large) + 0.0005*v(small)
 bonen   srcon  0     v = cm - big*v(large) - 0.0005*v(small)
 bhalfp  srchp  0     v = cm + big*v(large) + 0.00025*v(small)
 bhalfn  srchn  0     v = cm - big*v(large) - 0.00025*v(small)
-ronep   srcop  onep  825
-ronen   srcon  onen  825
-rhalfp  srchp  halfp 825
-rhalfn  srchn  halfn 825
+ronep   srcop  onep  670
+ronen   srcon  onen  670
+rhalfp  srchp  halfp 670
+rhalfn  srchn  halfn 670
 
 vclockh ckdrvh 0     pulse(0 {vdd} 500p 30p 30p 751.25p 1562.5p)
 rckone  ckdrvh ckone 50

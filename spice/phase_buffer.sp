@@ -22,8 +22,8 @@ xini2n     ibuf   ibar   vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 $ drives 
 * cross-coupled pair pulls the two nodes through mid-rail together.
 xsplitip   ilow   ibuf   vdd    vdd  sg13_lv_pmos w=4u    l=0.13u ng=2 $ drives one output stage
 xsplitin   ilow   ibuf   vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 $ drives one output stage
-xpassin    ibuf   vdd    ihigh  vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 $ ph0 to ph2 skew under 2 ps
-xpassip    ibuf   vss    ihigh  vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ ph0 to ph2 skew under 2 ps
+xpassin    ibuf   vdd    ihigh  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=1 $ ph0 to ph2 skew within 2.2 ps
+xpassip    ibuf   vss    ihigh  vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1 $ ph0 to ph2 skew within 2.2 ps
 xcrossi1p  ihigh  ilow   vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 $ weak, aligns the two nodes
 xcrossi1n  ihigh  ilow   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ weak, aligns the two nodes
 xcrossi2p  ilow   ihigh  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 $ weak, aligns the two nodes
@@ -50,8 +50,8 @@ xinq2n     qbuf   qbar   vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 $ drives 
 * -----------------------------------------------------------------------------
 xsplitqp   qlow   qbuf   vdd    vdd  sg13_lv_pmos w=4u    l=0.13u ng=2 $ drives one output stage
 xsplitqn   qlow   qbuf   vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 $ drives one output stage
-xpassqn    qbuf   vdd    qhigh  vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1 $ ph0 to ph2 skew under 2 ps
-xpassqp    qbuf   vss    qhigh  vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1 $ ph0 to ph2 skew under 2 ps
+xpassqn    qbuf   vdd    qhigh  vss  sg13_lv_nmos w=1.6u  l=0.13u ng=1 $ ph1 to ph3 skew within 2.2 ps
+xpassqp    qbuf   vss    qhigh  vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1 $ ph1 to ph3 skew within 2.2 ps
 xcrossq1p  qhigh  qlow   vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 $ weak, aligns the two nodes
 xcrossq1n  qhigh  qlow   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ weak, aligns the two nodes
 xcrossq2p  qlow   qhigh  vdd    vdd  sg13_lv_pmos w=1u    l=0.13u ng=1 $ weak, aligns the two nodes

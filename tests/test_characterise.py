@@ -260,7 +260,7 @@ def test_running_range_needs_a_bracket_and_no_gap():
 def test_running_candidates_straddle_both_ends_of_the_swing():
     dac = np.arange(64) * 0.011
     codes = ch.running_candidates(dac, 0.0, 0.433)
-    assert codes == [1, 2, 3, 37, 38, 39]
+    assert codes == [1, 2, 3, 4, 5, 35, 36, 37, 38, 39]
     with pytest.raises(SimulationError):
         ch.running_candidates(dac, 0.8, 0.9)
 

@@ -704,8 +704,8 @@ CLOCK_START = 0.3e-9
 CLOCK_TAIL = 1.0e-9         # the second rising pad edge to a full swing at ck
 RUNNING_PERIODS = 2         # periods before the one in which ck must toggle
 RUNNING_STEP = 20e-12       # toggling needs no fine step
-RUNNING_LOW = (0, 1, 2)     # after the first code above the low level
-RUNNING_HIGH = (-2, -1, 0)  # after the last code below the high level
+RUNNING_LOW = (0, 1, 2, 3, 4)      # after the first code above the low level
+RUNNING_HIGH = (-4, -3, -2, -1, 0)  # after the last code below the high level
 
 
 def pad_source(name, node, low, high, delay, period=PERIOD):
@@ -732,8 +732,8 @@ def clock_lane(name, code, vdd, low, high, divider):
 
 
 def running_candidates(dac, low, high):
-    """Codes at both ends of the received swing. The clock lane needs one or
-    two codes of overdrive, so it stops a little inside the swing."""
+    """Codes at both ends of the received swing. The clock lane needs up to
+    three codes of overdrive (at slow), so it stops a little inside the swing."""
     dac = np.asarray(dac)
     within = np.flatnonzero((dac > low) & (dac < high))
     if within.size == 0:
@@ -815,7 +815,7 @@ def measure_running(corner, state, ledger):
 DELAY_START = 0.3e-9
 CODE_LEAD = 100e-12         # code change ahead of the bench edge, about 300 ps ahead of ck
 LINE_MARGIN = 50e-12
-AMP_OHMS = 825              # rx_amp's load resistors, the samplers' source
+AMP_OHMS = 670              # rx_amp's load resistors, the samplers' source
 DELAY_TAIL = 3.0e-9         # last rising edge to the end, the full code at slow
 
 # Each line's codes as (code, measured rising edge, rising edge before which

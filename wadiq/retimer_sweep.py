@@ -113,7 +113,7 @@ def input_patterns(decisions=DECISIONS):
 
 
 def sampler_deck(vdd, header, netlist, raw_name, decisions=DECISIONS):
-    """One sampler fed through 825 ohm. Two rx_amp instances give the input
+    """One sampler fed through 670 ohm. Two rx_amp instances give the input
     common mode (line at the reference) and the full-swing difference (line
     0.2 V above it) at the corner."""
     small_times, small_values, large_times, large_values = input_patterns(decisions)
@@ -136,8 +136,8 @@ def sampler_deck(vdd, header, netlist, raw_name, decisions=DECISIONS):
              pwl_source("vlarge", "large", "0", large_times, large_values),
              f"binp inp_source 0 v = {middle} + {difference}",
              f"binn inn_source 0 v = {middle} - {difference}",
-             "rinp inp_source inp 825 $ rx_amp load",
-             "rinn inn_source inn 825",
+             "rinp inp_source inp 670 $ rx_amp load",
+             "rinn inn_source inn 670",
              "cwinp inp 0 20f $ rx_amp output wire",
              "cwinn inn 0 20f",
              f"vclock clock_source 0 pulse(0 {vdd} {FIRST_CLOCK - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
