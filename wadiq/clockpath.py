@@ -3,7 +3,6 @@
 # =============================================================================
 
 import argparse
-import inspect
 import json
 import resource
 import sys
@@ -468,18 +467,20 @@ def same_table(first, second):
     return figures(first) == figures(second)
 
 
-def trained_codes(table_path, folder, name, q_skew=Q_SKEW, forced_ref_code=None):
+def trained_codes(table_path, folder, name, q_skew=Q_SKEW, ref_offset=0):
     """The reference lane's codes and the clock references that the logic
-    trains on the model."""
+    trains on the model. A ref_offset moves the reference lane's reference
+    by that many codes after reference search, so that the lane calibrates
+    I and Q on a threshold away from the trained one (review DR-2)."""
     try:
         from wadiq.train import TrainingError, train
     except ImportError as error:
         raise SimulationError(f"training on the model is not available ({error})") from error
     options = {}
-    if forced_ref_code is not None:
-        if "forced_ref_code" not in inspect.signature(train).parameters:
-            raise SimulationError("training can't hold a lane's reference yet (train() has no forced_ref_code)")
-        options["forced_ref_code"] = forced_ref_code
+    if ref_offset:
+        offsets = [0] * LANES
+        offsets[REFERENCE_LANE] = ref_offset
+        options["ref_offset_codes"] = offsets
     try:
         result = train(table_path, folder, q_skew_s=[q_skew] * LANES, **options)
     except TrainingError as error:
@@ -594,10 +595,9 @@ def main(arguments=None):
 
     if options.reference_check:
         for step in (-1, 1):
-            forced = own.ref_code + step
             codes, ledger[f"training, reference {step:+d}"] = trained_codes(
-                table, corner.folder / f"train_reference{step:+d}", f"trained with reference {forced}",
-                forced_ref_code=forced)
+                table, corner.folder / f"train_reference{step:+d}", f"trained with reference {step:+d} code",
+                ref_offset=step)
             code_sets.append(codes)
 
     # transistors

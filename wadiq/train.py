@@ -44,6 +44,15 @@ def _per_lane(name, values):
     return values.tolist()
 
 
+def _offsets(values):
+    if values is None:
+        return None
+    values = np.asarray(values)
+    if values.shape != (LANES,) or not np.all(values == np.round(values)):
+        raise ValueError(f"ref_offset_codes: need {LANES} whole codes")
+    return [int(value) for value in values]
+
+
 # -----------------------------------------------------------------------------
 # Result files
 # -----------------------------------------------------------------------------
@@ -107,20 +116,23 @@ def read_result(folder):
 # Training
 # -----------------------------------------------------------------------------
 
-def train(table_path, folder, seed=1, q_skew_s=None, lane_skew_s=None, phase_s=0.0):
+def train(table_path, folder, seed=1, q_skew_s=None, lane_skew_s=None, phase_s=0.0, ref_offset_codes=None):
     """Trains the port logic (16 lanes, reference lane 7) on the model at one
     parameter table in folder and returns the trained codes. One die runs,
     its transmitter looped through the model into its own receiver and its
     sideband requester wired to its own responder through the bench's
     delays, which halves the simulation against two dies. The CPU time
-    counts the simulator and its Python, build included."""
+    counts the simulator and its Python, build included. ref_offset_codes
+    moves each lane's reference by that many codes once reference search
+    is over, and the result gives the moved reference."""
     table_path = Path(table_path).resolve()
     if not table_path.is_file():
         raise TrainingError(f"parameter table {table_path} is missing")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     arguments = {"table": str(table_path), "seed": int(seed), "phase_s": float(phase_s), "loop": True,
-                 "q_skew_s": _per_lane("q_skew_s", q_skew_s), "lane_skew_s": _per_lane("lane_skew_s", lane_skew_s)}
+                 "q_skew_s": _per_lane("q_skew_s", q_skew_s), "lane_skew_s": _per_lane("lane_skew_s", lane_skew_s),
+                 "ref_offset_codes": _offsets(ref_offset_codes)}
     path = folder / "training_arguments.json"
     path.write_text(json.dumps(arguments, indent=1) + "\n")
     (folder / "results" / "training_trace.npz").unlink(missing_ok=True)
