@@ -10,7 +10,7 @@ CORNER      ?= tt_1p20V_25C
 CORNERS     := tt_1p20V_25C,ss_1p14V_125C,ff_1p26V_m40C
 PACKAGES    := numpy scipy matplotlib pytest cocotb==2.1.0
 
-.PHONY: setup test channel lane lint ref_dac signoff check plots clean
+.PHONY: setup test channel lane lint ref_dac delaypair signoff check plots clean
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -47,6 +47,11 @@ lint:
 
 ref_dac: setup
 	signoff sim $(CONFIG) ref_dac_dnl --corner $(CORNERS) --out build/signoff/ref_dac
+
+# The delay-pair sweep costs about 35 CPU minutes a corner, so it runs
+# outside CI (two ngspice runs at a time for each corner).
+delaypair: setup
+	signoff sim benches/delay.toml delaypair --corner $(CORNERS) --out build/signoff/delaypair -j 1
 
 # -----------------------------------------------------------------------------
 # Sign-off

@@ -107,7 +107,7 @@ says otherwise.
 3.5 Sampler resolve time
    The StrongARM's latch time constant is 38 ps at slow, so 10 mV resolves in
    424 ps there against a 200 ps target. Not fixed. The retimer catches each
-   sampler output two or three UI (781 ps or more) after its decision.
+   sampler output three UI (1172 ps) after its decision (note 4.6).
 
 3.6 Sampler output polarity
    The PMOS-input StrongARM resets low, so set inverters stand in front of
@@ -125,6 +125,27 @@ says otherwise.
 3.8 Amplifier loads
    A PMOS pair with resistor loads could not swing its drains above about
    0.6 V in the converter, so NMOS diode loads are used there.
+
+3.9 Sampler decisions that depended on the last one
+   The first retimer sweep with a real sampler at 1 mV found thresholds that
+   moved 1 to 2.6 mV towards a flip after a decision of the other sign. Each
+   pull-down assist of the NAND latch was gated by a latch output and had its
+   drain on q, so it loaded that output by q's old state. Dummy gates on the
+   other output cancelled this at one size only. The assists are now driven
+   from the set lines through one inverter each, and the set inverters were
+   narrowed to 1u, whose outputs sit at vdd through every reset whatever q
+   holds. What remains is within 0.04 mV at every corner (``history_wrong``
+   of ``tb_sampler.sp``). The latch's NMOS pair went from 0.8u to 1.6u, which
+   cut its regeneration at slow from 72 to 53 ps.
+
+3.10 Reference DAC mismatch
+   With 1 um rppd the ladder's MSB step was up to 0.57 LSB off over 30
+   fixed-seed mismatch samples, and the switches' PMOS and NMOS on resistance
+   differed by a share that moves with corner. The ladder now uses 2 um
+   resistors (R about 2.9 kohm) and switches of 15u and 6u (135 and 107 ohm
+   at typical). The largest DNL is 0.28 LSB over 30 samples at each of the
+   three corners, with no step that fails to raise the reference (own rows
+   ``ref_dac_dnl`` and ``ref_dac_monotonic``).
 
 4. Receive retimer and clocks
 =============================
@@ -154,6 +175,16 @@ says otherwise.
    128 separate runs of the retimer sweep would cost about 30 CPU minutes a
    corner. One transient for each edge_sel steps the delay once every rxclk320
    period.
+
+4.6 Retimer setup at slow process in the cold
+   The retimer sweep with the sampler's own slowest decision (1 mV) gave
+   188.7 ps of setup at slow process, 1.14 V and -40 C, where a 1 mV decision
+   takes up to 686 ps. q0 and q1 were both caught on ph3, so q1 had only two
+   UI. Each output is now caught three UI after its decision, on the phase
+   before its own (q0 on ph3, q1 on ph0, q2 on ph1), and the phase buffers of
+   the retimer carry one flop and a gate each. The least setup is now at least
+   319 ps at the locked corners and in the cold (own rows
+   ``retimer_setup_cold`` and on).
 
 5. Measurement code
 ===================
@@ -220,3 +251,51 @@ says otherwise.
    starts comparing after 4 ns. It compares 521 bits at typical and costs
    about 20 CPU minutes (1,233 s at a load of 7 on 8 cores) against 64
    before.
+
+6.8 Cost of the delay-pair sweep
+   The first delay-pair deck swept every code in its own settled window and
+   took about 30 CPU minutes a corner. The sweep now changes the codes of
+   both lines inside four long decks, one unmeasured edge after each change,
+   because the line's delay (0.6 to 2.5 ns) is longer than half a period and
+   a code must not change under an edge. That sets a floor of about two
+   periods a code, 1.66 us for 512 codes. Nearly every step sits at the
+   10 ps maximum and takes about four Newton iterations of the 506 PSP103
+   devices, so a corner still costs 31 to 38 CPU minutes. ``reltol=2e-3``
+   took 1.7 % fewer iterations and looser ``vntol``, ``abstol`` and
+   ``chgtol`` 3.6 %. A 20 ps maximum step took 31 % fewer but moved single
+   steps by up to 1.5 ps against a 2 ps run (0.29 ps at 10 ps). The sweep
+   therefore runs outside CI (``make delaypair``), and its three rows stay
+   pending.
+
+7. Crossed corners
+==================
+
+7.1 Amplifier offset at fast process in the heat
+   At fast process, 1.14 V and 125 C the offset of rx_amp with one sampler
+   reached -24.3 to 25.8 mV (3 sigma of 30 samples) against 25 mV. The kit
+   gives every transistor about 2 nm of length mismatch whatever its width,
+   so widening the pair does not average it out. At 0.13u each 2 nm moved the
+   offset by 3.3 mV. The pair is now 0.14u long (2.4 mV per 2 nm) and 128u
+   wide, the tail 87u and the loads 670 ohm, so gain, bandwidth and input
+   range hold at every corner. A 0.49 pF MIM capacitor on the bias node cuts
+   the 40 mV kick that every line edge coupled into it to 15 mV. The offset
+   there is now -19.0 to 16.2 mV (own row ``offset_hot``). A 0.15u pair at
+   the old loads also met the offset but lost 6 to 9 % of bandwidth.
+
+7.2 Delay range in the cold
+   At slow process, 1.14 V and -40 C the delay line spanned only 2.23 UI,
+   because its switched NMOS capacitors barely invert there (the inner node
+   reaches 0.56 V) and take less charge. The capacitors went from 0.35u to
+   0.37u wide, which gives 2.31 UI there (own row ``delay_range_cold``).
+
+7.3 Phase skew at fast process in the heat
+   The pass-gate path of phase_buffer to ph2 and ph3 lagged the inverter
+   path by 3.23 ps at fast process, 1.14 V and 125 C. The pass gates went
+   from 1.5u to 1.6u, which gives 2.18 ps there and -1.6 to 0.8 ps at the
+   other corners (own rows ``phase_skew_hot_02`` and ``phase_skew_hot_13``).
+
+7.4 Clock lane running codes at slow
+   With the new amplifier the clock lane at slow needs three codes of
+   overdrive at the top of the swing (code 35 runs, 36 does not) where it
+   needed two. The characterisation tested only the two codes next to each
+   end and stopped. It now tests five codes at each end.
