@@ -905,6 +905,18 @@ The following table gives skew_02_ps (skew_13_ps is the same within
      - 3.23
      - 2.18
 
+Three more cases failed at a crossing and were dealt with elsewhere. The
+retimer sweep gave 188.7 ps of setup at slow process, 1.14 V and -40 C with
+the retimer of its first runs, which caught two sampler outputs on the same
+phase. The retimer now catches every output three UI after its decision
+(design note 4.6), and the own rows ``retimer_setup_cold``,
+``retimer_hold_cold`` and ``retimer_bytes_cold`` keep the case. The driver's
+high level of 0.608 V at typical process with resistors and capacitors at
+bcs is above its 0.60 V budget and stands in ``signoff/pending`` as
+``driver_level_bcs``. The split-supply lane showed that codes trained at one
+supply don't carry to a receiving die at another, so the port trains at its
+own supplies after power-up and tracking follows later changes (section 5).
+
 8. CPU time
 ===========
 

@@ -34,7 +34,9 @@ section 3 gives the figures of the runs made so far.
        centred on their own bits, and a trim limit of 0.25 UI of codes bounds
        the I-Q difference. The bench lane's Q is 1.5 UI late, which aliases
        to 2.5 UI early.
-     - Logic bench with slow and fast model tables (pending item ``logic``).
+     - Logic bench cases ``iq_late_lane_slow`` and ``iq_late_lane_fast``
+       (the 1.5 UI lane flagged at the I/Q step and masked, the other 15
+       trained), row ``logic_failures``.
    * - DR-2
      - A reference at half the highest code keeps half of a 20 mV bottom tap,
        so rising and falling edges move apart by 11 to 14 ps at slow.
@@ -42,16 +44,21 @@ section 3 gives the figures of the runs made so far.
      - Tap 0 of ref_dac is vss. Reference search finds both levels and sets
        the reference midway, and each sampler is centred between the two
        flips of its own bit.
-     - ``tb_ref_dac`` prints the reference at code 0 at every corner.
-       Clock path at slow with the trained reference plus and minus one code
-       is pending (item ``clockpath``).
+     - ``tb_ref_dac`` prints the reference at code 0 at every corner. The
+       ``clockpath_reference`` bench of ``benches/clockpath.toml`` trains
+       lane 7 with its reference moved one code either way after reference
+       search and runs the clock path on transistors at slow (section 3). A
+       model unit test moves the reference by 10 mV and the I-Q code
+       difference by less than one step.
    * - DR-3
      - Tracking saturates at a code end through a supply and temperature ramp,
        leaving 40 to 50 ps untracked, and a one-UI jump would rotate the byte.
      - serious
      - Guard bands of 0.15 UI. A code entering one makes both codes jump by one
        UI and the byte rotate by one bit on the same word.
-     - Model ramp from both ends of the range (pending item ``model``).
+     - Row ``tracking_skew`` of the ``model`` bench at three corners, and the
+       logic bench case ``tracking_ramp`` (a jump each way, user words
+       compared across each).
    * - DR-4
      - 128 codes can't give 1.4 UI at fast and 8 ps at slow, because the
        slow-to-fast delay ratio is about 2.
@@ -68,28 +75,33 @@ section 3 gives the figures of the runs made so far.
        time. The model holds offsets as fixed threshold shifts. ISI comes
        from the channel's pulse response.
      - ISI from the pulse response by ``python -m wadiq.channel`` (section 3).
-       Model unit test and bathtub row pending (item ``model``).
+       Model unit tests of a known edge shifted by 25 mV, and row
+       ``bathtub_margin`` at three corners.
    * - DR-6
      - Before reference search the clock lanes have no working reference, so
        no clock runs and every lane times out.
      - moderate
      - Reset code 24 (0.27 V), inside the clock swing at every corner. The
        clock lanes take the mean of the lanes that passed.
-     - Logic reset test and bench case (pending item ``logic``). ``tb_ref_dac``
-       prints code 24.
+     - Logic bench cases ``reset_outputs`` (reset code 24) and
+       ``reference_failure`` (the clock reference is the mean of the other 15
+       lanes). ``tb_ref_dac`` prints code 24.
    * - DR-7
      - The Q offset is frozen in codes while the step drifts, leaving 27 ps of
        quadrature error after the ramp at fast.
      - moderate
      - I and Q are tracked on their own samplers' edges in alternate bursts.
-     - Model ramp with 0 and 0.2 UI of imbalance (pending item ``model``).
+     - Logic bench case ``tracking_ramp``, whose lanes carry 0.2 UI of Q
+       imbalance, alternately early and late, and the model's ramp
+       (row ``tracking_skew``, the worst of the four samplers).
    * - DR-8
      - A planted fault in delay_line can't reach its bench once the delay pair
        is drawn.
      - moderate
      - Circuit faults are aimed at blocks that stay schematic. The layout
        fault patches the layout script.
-     - ``signoff run --only faults`` (pending item ``faults``).
+     - The three ``[[fault]]`` entries of ``signoff/wadiq.toml`` in every
+       sign-off run.
    * - DR-9
      - The CPU budget left out fault reruns and the drawn block's
        configuration.
@@ -111,8 +123,9 @@ section 3 gives the figures of the runs made so far.
      - delay_line has a 9-bit code (512 codes), at least 2.25 UI at fast and
        at most 6 ps a step at slow.
      - Own row ``delay_range_fast`` on the lane's clock path at fast, and
-       ``delaypair`` at every corner. Training at fast with the clock-to-data
-       phase swept over a UI is pending (item ``training_fast``).
+       ``delaypair`` at every corner. Logic bench case ``phase_sweep_fast``
+       (the fast table, the clock-to-data phase swept over one UI in eight
+       steps, every phase trained).
    * - SR-2
      - A free-running lane divider starts in either of two states, so the same
        edge_sel captures mid-byte after one power-up and on the transition
@@ -129,23 +142,24 @@ section 3 gives the figures of the runs made so far.
      - serious
      - An alignment step with a marker unique over several words, repeated
        after each tracking jump.
-     - Logic bench comparing user words on all 16 lanes (pending item
-       ``logic``).
+     - Logic bench: every training case compares user words on all 16
+       lanes afterwards, and ``tracking_ramp`` across each jump.
    * - SR-4
      - The transmitting die has no way to know which pattern the receiving die
        needs, so a late receiver times out on good lanes.
      - serious
      - A slow sideband with request and acknowledge for step, marker position
        and tracking burst.
-     - Logic bench with two logic instances on independent resets (pending
-       item ``logic``).
+     - Logic bench with two logic instances on independent resets, and the
+       case ``late_receiver`` (the receiving die leaves reset 100 us late).
    * - SR-5
      - Tracking keeps the codes per UI from training while the step drifts,
        so the sampling point moves 30 ps off centre and a wrap loses its edge.
      - serious
      - Codes per UI are measured again in tracking bursts, rescaling the
        edge-to-centre offset and the jump.
-     - Model ramp with a jump in each direction (pending item ``model``).
+     - Row ``tracking_skew`` through the model's ramp, which forces a jump
+       each way, and the logic bench case ``tracking_ramp``.
    * - LR-1
      - The lane bench cost about 64 CPU minutes at typical, five CPU seconds
        a simulated bit, and the delaypair bench about half an hour a corner,
@@ -192,8 +206,8 @@ section 3 gives the figures of the runs made so far.
 
 SR-1 to SR-5 came from a second reading of the plan. SR-1 and SR-2 change
 blocks built in the first lane and are covered by its runs. SR-3, SR-4 and
-SR-5 concern the training logic and the model, which are not built yet, so
-their rules are written into the pending items that will build them.
+SR-5 concern the training logic and the model, and are covered by the logic
+bench and the model bench.
 
 3. Runs
 =======
@@ -253,3 +267,34 @@ Figure                         typical      slow         fast
 range of I and of Q (UI)       2.724        3.363        2.341
 mean step per group (ps)       1.85 - 2.16  2.33 - 2.66  1.56 - 1.88
 =============================  ===========  ===========  ===========
+
+The clock path with a moved reference (DR-2) was read from
+``signoff sim benches/clockpath.toml clockpath_reference --corner
+ss_1p14V_125C``. It trains lane 7 on the slow model three times, with its
+reference as found and moved one code down and up once reference search is
+over, and runs the clock path on transistors with each code set. The Q
+source of the bench is 25 ps late on every lane.
+
+==================================  =================
+Lane 7's reference                  I/Q error (ps)
+==================================  =================
+as trained (code 19)                1.65
+one code lower                      1.38
+one code higher                     2.64
+==================================  =================
+
+The delay pair (DR-4 and SR-1) was swept code by code with
+``make delaypair``, which runs ``signoff sim benches/delay.toml delaypair``
+at the three corners. Both lines run through all 512 codes, loaded by four
+samplers and the retimer's clock inputs. I and Q gave the same range at each
+corner, and the step column gives the larger of the two lines.
+
+=============================  ===========  ===========  ===========
+Figure                         typical      slow         fast
+=============================  ===========  ===========  ===========
+range of I and of Q (UI)       2.832        3.462        2.435
+largest step (ps)              2.71         3.24         2.54
+steps that add no delay        0            0            0
+CPU time (min)                 37.9         36.2         40.3
+=============================  ===========  ===========  ===========
+

@@ -119,29 +119,40 @@ every bench side by side on 8 cores, took about 40 minutes.
 ## 3. Set-up and use
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
-under `$PDK_ROOT`, Python 3.11 with `venv`, GNU make, and `signoff`, the
-project's sign-off command. Only a run whose last line reads SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys with its built-in
+`read_slang`, Python 3.11 with `venv`, GNU make, and `signoff`, the project's
+sign-off command. Only a run whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and
+cocotb 2.1) come from the package registry into `build/venv`.
 
-On a fresh machine two commands do all the set-up and work:
+The make targets are listed below. `.ci/run` installs the packages it uses,
+runs `make check` and prints the CPU time of the run and the pending list.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Builds the Python environment, then runs the transistor lane at the typical corner and prints its figures. |
-| `make check` | Builds the Python environment, runs the tests and the channel check, then `signoff run` on every configuration in `signoff/`. |
+| `make check` | Tests, lint of the logic, then `signoff run` on every configuration in `signoff/`. This is the test command of CI. |
+| `make test` | Python tests (model, measurement code, benches' helpers) and the channel check. |
+| `make lint` | Checks that the microcode package is current, then Verilator `--lint-only -Wall` and Yosys `read_slang` with no latches. |
+| `make lane CORNER=...` | The transistor lane at one corner, with its characterisation and training. |
+| `make tables` | Characterises the blocks at the three corners and writes `model/tables/`, which the logic bench reads. `make -j3 tables` takes about 3 minutes. |
+| `make delaypair` | The delay pair swept over all 512 codes at the three corners, about 38 CPU minutes a corner. |
+| `make ref_dac` | ref_dac's DNL over 30 mismatch samples at the three corners. |
+| `make crossed` | Every block's bench at the crossed corners of `benches/crossed.toml` and the split-supply lane segments, about 50 CPU minutes. |
+| `make channel` | Channel figures and plots. |
 
-`make lane CORNER=ss_1p14V_125C` runs another corner. `.ci/run` installs the
-packages it uses and runs `make check`. The Python packages (numpy, scipy,
-matplotlib, pytest) come from the package registry into `build/venv`.
+`python -m wadiq.train --plots` trains the logic on the typical table and
+writes the training-trace plot.
 
 ## 4. Repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | Leaf blocks and the higher levels |
-| `benches/` | Block testbenches, their development configurations and the channel |
-| `wadiq/` | Lane testbench, code calculation, measurement code and the channel check |
+| `rtl/` | Port logic in SystemVerilog and the generator of its microcode |
+| `model/` | Python model of every block and of the channel, and its parameter tables |
+| `benches/` | Block testbenches, the logic bench, the development configurations and the channel |
+| `wadiq/` | Lane, clock-path, model and logic bench commands, characterisation, training and measurement code |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code |
-| `doc/` | Design review record, design notes and plots |
+| `tests/` | Tests of the model and measurement code, logic unit benches, planted faults and test inputs |
+| `doc/` | Design review record, design notes, crossed corners, logic datasheet and plots |
