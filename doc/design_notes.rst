@@ -299,3 +299,44 @@ says otherwise.
    overdrive at the top of the swing (code 35 runs, 36 does not) where it
    needed two. The characterisation tested only the two codes next to each
    end and stopped. It now tests five codes at each end.
+
+8. Port logic
+=============
+
+8.1 Healthy lane flagged at deskew
+   On tables whose eye is nearly a whole UI wide, a sampler errs on about
+   one code, on 1 to 15 % of its bits. Each line's edge search stepped two
+   codes and passed over a lane's upper I edge, so a healthy lane was
+   flagged at deskew. wadiq_rx now has two more measurements: LOW applies
+   the whole-stream PRBS-7 rule and flags every word below the line's
+   window, and HIGH compares the line's samplers with the other line's next
+   ones and flags every word inside it. Each line's edge is then a clean
+   step. Deskew steps four codes with two refinements, and the upper search
+   climbs from a flagged start.
+
+8.2 Q frozen during tracking
+   A burst that ran late always went back to the I line. I bursts run late
+   more often, so a Q line could stand still for about 2,000 words, which
+   left one lane 13.9 ps out of quadrature and a wrong user word on another.
+   After a late burst the next burst now runs on the other line.
+
+8.3 I edge caught at the hand-off boundary
+   An I edge search that stepped into the hand-off's failing span took the
+   garbled bytes for the data edge, because only the starting estimate was
+   checked for garbling. A garbled hit on a step now keeps the last clean
+   code and changes that edge's edge_sel choice.
+
+8.4 Codes per UI after another lane's retry
+   A lane can first garble in a retry that another lane asked for, and with
+   one retry its garbled result was used. The step now retries up to twice.
+
+8.5 Amplifier load fault
+   With ten times the load resistance, rx_amp's outputs sit at the rail
+   (1.145 V common mode at typical) and its gain falls to 0.009. The
+   characterisation stops at ``rx_amp: poles_hz`` because the response is
+   no low-pass, so the model bench gives no bathtub margin and the row
+   fails. Ten times the output wire capacitance (200 fF) was also run: it
+   narrowed the model's amplifier-output eye from 0.999 to 0.963 UI and the
+   margin at typical from 0.417 to 0.355 UI, which still meets the row, and
+   at slow the sampler's characterisation stopped. The fault therefore
+   stays on the load resistors.

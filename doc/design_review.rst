@@ -181,7 +181,11 @@ section 3 gives the figures of the runs made so far.
        rx_amp's differential output, model against transistors at the same
        corner and on the same bits.
      - Row ``model_agreement`` at three corners. The planted fault
-       ``fault_amp_load`` moves the model's amplifier-output eye.
+       ``fault_amp_load`` (ten times the load resistance) drives the
+       amplifier to the rail, its characterisation stops and the bathtub
+       row fails. A run with ten times the load capacitance moved the
+       model's amplifier-output eye from 0.999 to 0.963 UI at typical
+       (design note 8.5).
    * - LR-3
      - ref_dac is an R-2R ladder, not the specification's resistor string,
        and its legs carry unequal switch resistances, so its monotonicity
