@@ -340,3 +340,21 @@ says otherwise.
    margin at typical from 0.417 to 0.355 UI, which still meets the row, and
    at slow the sampler's characterisation stopped. The fault therefore
    stays on the load resistors.
+
+8.6 Tracking twin out of step with the logic
+   The model's twin of the tracking searched both window edges on plain
+   sampler errors, while the logic uses LOW and HIGH (note 8.1). The two
+   samplers of a line err a few codes apart, and the code between looks
+   clean on errors alone, so the twin took false edges up to 4 codes off and
+   the model's tracking skew read 21.7 ps at typical and 21.2 ps at slow.
+   The twin now models LOW and HIGH from the bit each sampler reads.
+
+8.7 Jump reach
+   With the twin in step, typical still gave 21.7 ps. The jump guesses the
+   far edge one UI of codes away, but near the low end of the range the
+   line's codes per UI change by about 7 % from one UI to the next, so the
+   guess fell 13 to 15 codes off, beyond the wide search's reach of 12 codes.
+   The far edge then came back only four codes a burst. The reach is now 16
+   codes (four coarse steps), which the range holds at fast (2.44 UI against
+   2.25 UI and 16 codes). The model gives 19.1 ps at typical and 18.5 ps at
+   slow, and the logic bench's ramp passes.

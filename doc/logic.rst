@@ -366,7 +366,7 @@ lines of the ramp case stood still for some 2000 words. The twin
 The code range must keep both edges of the centre's UI within the searches'
 reach. When a kept L0 of either line comes below 6 codes (TRACK_SEARCH_CODES
 + 2), or a kept L1 above 505, both lines jump one UI away from that end,
-which needs a range of 2.25 UI and 12 codes (2.34 UI at fast). The jump
+which needs a range of 2.25 UI and 16 codes (2.44 UI at fast). The jump
 takes three bursts (J, the lane's tracking state: 1 marked, +4 for down, +8
 and +16 for the I and Q lines' guessed far edges):
 
@@ -375,7 +375,7 @@ and +16 for the I and Q lines' guessed far edges):
    burst's line finds its new far edge near L1 + U (up) or L0 - U (down) by
    the wide search: the estimate is measured, then the code steps four codes
    at a time towards the change (down from a clean estimate, up from an
-   errored one), three steps at most (JUMP_REACH 12), and two halvings place
+   errored one), four steps at most (JUMP_REACH 16), and two halvings place
    the edge within the four codes of the change (no change in reach keeps
    the estimate). On the I line the search runs on
    the other edge_sel (the point lies 1.5 UI from the code, in the other

@@ -130,13 +130,15 @@ def centre_code(low, high, offset):
 class Twin:
     """The runtime tracking loop on the clock model of one table; the
     logic's tracking copies it. Each burst (I and Q in turn) finds again the
-    two left window edges around the line's code, four code steps at most
-    each, and moves the code one step toward low + offset x UI. When a kept
-    edge comes within the search's reach of a code end, both lines jump one
-    UI in that burst: the burst's line finds its new far edge, and the other
-    line's is its old one moved by its UI and by the change the burst's line
-    saw. The samplers decide by peak distortion at the trained reference,
-    without noise."""
+    two left window edges around the line's code, the lower one by LOW and
+    the upper one by HIGH, four code steps at most each, and moves the code
+    one step toward low + offset x UI. When a kept edge comes within the
+    search's reach of a code end, both lines jump one UI in that burst: the
+    burst's line finds its new far edge by ERR, and the other line's is its
+    old one moved by its UI and by the change the burst's line saw. The
+    samplers decide by peak distortion at the trained reference, without
+    noise. Late bursts, the hand-off during searches and the deskew's
+    codes-per-UI search are not modelled: deskew takes the exact edges."""
 
     def __init__(self, table, front, codes, q_skew_s=0.0, phase_s=0.0):
         self.table = table
@@ -192,17 +194,58 @@ class Twin:
         opening = np.interp(late, self.phase_grid, self.opening, period=UI)
         return np.all(opening > 0, axis=0)
 
-    def find(self, line, estimate, vdd, temp):
-        """Left edge of a window of the line near estimate: the lowest clean
-        code above errors. The estimate is measured, then the code steps one
-        at a time toward the change, SEARCH_CODES steps at most, and the first
-        clean code above the change is taken, or the last code tried when no
-        change came. Returns the code, whether the change was seen, and
-        whether the search would have left the code range."""
+    def reading(self, line, codes, vdd, temp):
+        """Bit that each of the line's two samplers reads at codes, counted
+        from its own place in the period, so that samplers in order read the
+        same number. A sampler changes bit in the middle of the closed part
+        of its opening."""
+        codes = np.clip(np.asarray(codes), 0, DELAY_CODES - 1)
+        boundary = self.window_middle - UI / 2
+        bit = np.floor((self.line_instants(line, codes, vdd, temp) - self.crossing - boundary) / UI)
+        return bit.astype(int) - np.array([line, line + 2])[:, None]
+
+    def own_bits(self, lane, line, vdd, temp):
+        """Bits the line's samplers read in order with the other line at its
+        code: each one the bit of the other line's next sampler (sampler 1
+        follows 0, 3 follows 2, 2 follows 1 and 0 of the next period 3)."""
+        other = 1 - line
+        bits = self.reading(other, [lane.line(other)[0]], vdd, temp)[:, 0]
+        return bits if line == 0 else bits[::-1]
+
+    def flagged(self, lane, line, codes, kind, vdd, temp):
+        """The logic's measurements of one line, True where a word is
+        flagged: ERR where either sampler errs, LOW also where the line
+        reads out of order with the other line (below or above its window),
+        HIGH also where it does not read the other line's next bits (below
+        its upper edge)."""
+        codes = np.asarray(codes)
+        errored = ~self.clean(line, codes, vdd, temp)
+        if kind == "ERR":
+            return errored
+        wanted = 1 if kind == "HIGH" else 0
+        if not hasattr(self, "front"):
+            # A twin given by clean() alone (the logic bench's stand-in) has
+            # no bit readings, so its windows are counted by their left edges
+            # from the one holding the line's code.
+            clean = self.clean(line, np.arange(DELAY_CODES), vdd, temp)
+            window = np.cumsum(np.concatenate([[0], clean[1:] & ~clean[:-1]]))
+            return errored | (window[codes] != window[lane.line(line)[0]] + wanted)
+        bits = self.reading(line, codes, vdd, temp)
+        own = self.own_bits(lane, line, vdd, temp) + wanted
+        return errored | np.any(bits != own[:, None], axis=0)
+
+    def find(self, lane, line, estimate, kind, vdd, temp):
+        """Left edge of the line's window near estimate, measured as kind
+        (LOW for the lower edge, HIGH for the upper one): the lowest clean
+        code above flagged ones. The estimate is measured, then the code
+        steps one at a time toward the change, SEARCH_CODES steps at most,
+        and the first clean code above the change is taken, or the last code
+        tried when no change came. Returns the code, whether the change was
+        seen, and whether the search would have left the code range."""
         codes = estimate + np.arange(-SEARCH_CODES - 1, SEARCH_CODES + 1)
         if codes[0] < 0 or codes[-1] >= DELAY_CODES:
             return int(np.clip(estimate, 0, DELAY_CODES - 1)), False, True
-        clean = self.clean(line, codes, vdd, temp)
+        clean = ~self.flagged(lane, line, codes, kind, vdd, temp)
         middle = SEARCH_CODES + 1
         if clean[middle]:
             for step in range(SEARCH_CODES):
@@ -244,9 +287,17 @@ class Twin:
         return int(edge), True, False
 
     def left_edges(self, line, vdd, temp):
-        """Every left window edge of the line over the code range."""
+        """Every left window edge of the line over the code range, by ERR."""
         clean = self.clean(line, self.all_codes, vdd, temp)
         return self.all_codes[1:][clean[1:] & ~clean[:-1]]
+
+    def edge(self, lane, line, kind, vdd, temp):
+        """The lowest clean code above flagged ones, measured as kind over
+        the code range: the line's lower edge by LOW, its upper one by HIGH.
+        None when the range holds no such step."""
+        clean = ~self.flagged(lane, line, self.all_codes, kind, vdd, temp)
+        steps = self.all_codes[1:][clean[1:] & ~clean[:-1]]
+        return int(steps[0]) if steps.size else None
 
     def combined_open(self, lane, vdd, temp):
         """True when the four samplers' common window holds the codes."""
@@ -266,12 +317,10 @@ class Twin:
             return lane
         for line in (0, 1):
             code = lane.line(line)[0]
-            edges = self.left_edges(line, vdd, temp)
-            below, above = edges[edges <= code], edges[edges > code]
-            if not below.size or not above.size:
+            low, high = self.edge(lane, line, "LOW", vdd, temp), self.edge(lane, line, "HIGH", vdd, temp)
+            if low is None or high is None or not low <= code < high:
                 lane.failed = 0
                 return lane
-            low, high = int(below[-1]), int(above[0])
             offset = (FRACTION * (code - low) + (high - low) // 2) // (high - low)
             lane.set_line(line, code, low, high, offset)
         return lane
@@ -303,8 +352,8 @@ class Twin:
         search's reach of a code end marks the lane to jump in the port's
         next burst."""
         code, low, high, offset = lane.line(line)
-        low, seen_low, outside_low = self.find(line, low, vdd, temp)
-        high, seen_high, outside_high = self.find(line, high, vdd, temp)
+        low, seen_low, outside_low = self.find(lane, line, low, "LOW", vdd, temp)
+        high, seen_high, outside_high = self.find(lane, line, high, "HIGH", vdd, temp)
         if outside_low or outside_high:
             lane.failed = number
             return

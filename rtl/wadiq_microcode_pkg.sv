@@ -652,7 +652,7 @@ package wadiq_microcode_pkg;
           5'd4 : word = 51'h0908080000000;  // 516 H = 0 if G
           5'd5 : word = 51'h100000011d850;  // 517 measure PARAM 0x0 over 1 words or go to track_late
           5'd6 : word = 51'h0908100000002;  // 518 F = P if G
-          5'd7 : word = 51'h2400000000030;  // 519 loop0 = 3
+          5'd7 : word = 51'h2400000000040;  // 519 loop0 = 4
           // far_step
           5'd8 : word = 51'h05488c4118040;  // 520 LINE = LINE STEP 4 if G & !H
           5'd9 : word = 51'h100000001d850;  // 521 measure PARAM 0x0 over 1 words or go to track_late

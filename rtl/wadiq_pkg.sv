@@ -26,7 +26,7 @@ package wadiq_pkg;
   localparam int BURST_END          = BURST_WORDS + 1;  // slot position of the end marker
   localparam int TRACK_SEARCH_CODES = 4;      // edge search either side of the last edge
   localparam int TRACK_STEP_CODES   = 1;      // largest move of a code per burst
-  localparam int JUMP_REACH         = 12;     // codes either side searched for a guessed far edge
+  localparam int JUMP_REACH         = 16;     // codes either side searched for a guessed far edge
   localparam int SETTLE_CYCLES      = 12;     // clk320 cycles after a code change
   localparam int TIMEOUT_WORDS      = 8192;
   localparam int INTERVAL_MIN       = 128;

@@ -72,17 +72,45 @@ def test_edge_search():
     front = rx.sampler_input(table, lane_responses(table))
     twin = tracking.Twin(table, front, centring.centre(table, front))
     vdd, temp = table.corner.vdd, table.corner.temp
-    edges = twin.left_edges(0, vdd, temp)
-    clean = twin.clean(0, np.arange(512), vdd, temp)
-    edge = int(edges[np.argmin(np.abs(edges - 256))])
-    assert clean[edge] and not clean[edge - 1] and not clean[edge - 2]
+    lane = twin.start(vdd, temp)
+    edge = lane.low_i
+    assert edge in twin.left_edges(0, vdd, temp)
     for miss in (-2, -1, 0, 3):
-        assert twin.find(0, edge + miss, vdd, temp) == (edge, True, False)
+        assert twin.find(lane, 0, edge + miss, "LOW", vdd, temp) == (edge, True, False)
     # too far above: the estimate moves four codes toward the edge
-    assert twin.find(0, edge + 6, vdd, temp) == (edge + 2, False, False)
+    assert twin.find(lane, 0, edge + 6, "LOW", vdd, temp) == (edge + 2, False, False)
+    # HIGH flags the whole window below the upper edge, so a search from
+    # inside it climbs
+    high = lane.high_i
+    assert twin.find(lane, 0, high - 4, "HIGH", vdd, temp) == (high, True, False)
+    assert twin.find(lane, 0, high + 2, "HIGH", vdd, temp) == (high, True, False)
     # a search that could step past a code end fails the lane
-    assert twin.find(0, 3, vdd, temp)[2] and twin.find(0, 508, vdd, temp)[2]
-    assert not twin.find(0, SEARCH_SAFE, vdd, temp)[2]
+    assert twin.find(lane, 0, 3, "LOW", vdd, temp)[2] and twin.find(lane, 0, 508, "HIGH", vdd, temp)[2]
+    assert not twin.find(lane, 0, SEARCH_SAFE, "LOW", vdd, temp)[2]
+
+
+def test_low_and_high_are_steps_at_the_edges(table, twin):
+    """The typical lane's two I samplers err on codes a few apart, so ERR
+    shows a clean code between their error zones, where one sampler already
+    reads the next bit. LOW and HIGH flag it: each is one clean run, LOW
+    from the lower edge through the code and HIGH from the upper edge."""
+    vdd, temp = table.corner.vdd, table.corner.temp
+    lane = twin.start(vdd, temp)
+    codes = np.arange(512)
+    for line in (0, 1):
+        code, low, high, _ = lane.line(line)
+        for kind, first in (("LOW", low), ("HIGH", high)):
+            clean = ~twin.flagged(lane, line, codes, kind, vdd, temp)
+            runs = np.flatnonzero(np.diff(np.concatenate([[0], clean.astype(int), [0]]))).reshape(-1, 2)
+            assert runs.shape == (1, 2) and runs[0, 0] == first
+            assert clean[code] == (kind == "LOW")
+        assert not np.any(twin.flagged(lane, line, codes, "ERR", vdd, temp)
+                          & ~twin.flagged(lane, line, codes, "LOW", vdd, temp))
+    spurious = [edge for edge in twin.left_edges(0, vdd, temp) if lane.i_code < edge < lane.high_i]
+    assert spurious, "the case no longer has a split error zone at the I line's upper edge"
+    for edge in spurious:
+        assert twin.flagged(lane, 0, [edge], "HIGH", vdd, temp)[0]
+        assert twin.find(lane, 0, edge, "HIGH", vdd, temp) == (lane.high_i, True, False)
 
 
 SEARCH_SAFE = tracking.SEARCH_CODES + 1
