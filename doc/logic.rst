@@ -639,10 +639,10 @@ listed below.
 9.2 Results
 -----------
 
-The results below are those of the run in ``build/work/logic/final``, on
-the model tables regenerated after the circuit changes of this round.
-The bench took 65.7 CPU s in all. Training words count from die B's
-reset release to trained.
+The results below are those of the logic bench in the sign-off run of the
+CI run recorded in the README (section 2.5), on the committed model tables.
+The bench took 43.9 CPU s in all. Training words count from die B's reset
+release to trained.
 
 .. list-table::
    :header-rows: 1
@@ -666,47 +666,47 @@ reset release to trained.
    * - train_typical
      - pass
      - 4714
-     - 3.6
+     - 2.4
      -
    * - train_slow
      - pass
      - 4258
-     - 3.3
+     - 2.3
      -
    * - train_fast
      - pass
      - 4978
-     - 3.5
+     - 2.6
      -
    * - iq_late_lane_slow
      - pass
      - 4578
-     - 4.1
+     - 2.4
      -
    * - iq_late_lane_fast
      - pass
      - 5438
-     - 3.7
+     - 2.7
      -
    * - phase_sweep_fast
      - pass
      - 5568
-     - 4.8
+     - 2.8
      -
    * - late_receiver
      - pass
      - 4708
-     - 9.2
+     - 5.8
      -
    * - reference_failure
      - pass
      - 4606
-     - 3.1
+     - 2.5
      -
    * - tracking_ramp
      - pass
      - 5716
-     - 24.9
+     - 16.8
      -
 
 train_typical runs at least 5254 words (21016 clk320 cycles) in 3.6 CPU s,

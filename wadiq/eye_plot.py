@@ -26,7 +26,8 @@ def traces(time, volts, centre):
     begin = first
     while begin + 2 * UI < grid[-1]:
         index = int(round((begin - grid[0]) / step))
-        slices.append(uniform[index:index + width])
+        if 0 <= index and index + width <= uniform.size:
+            slices.append(uniform[index:index + width])
         begin += UI
     return np.arange(width) * step / UI, np.array(slices)
 

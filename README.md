@@ -32,61 +32,119 @@ Each leaf block is one hand-written SPICE subcircuit under `spice/`. The
 higher levels `lane_tx`, `lane_rx`, `clock_rx` and `delay_pair` only connect
 leaves. The channel (`benches/channel.sp`) is a testbench model, not IP.
 
+The port logic (`rtl/`, top `wadiq_port`, described in `doc/logic.rst`) runs
+on clk320 with an 80 MHz word strobe. It serialises and deserialises 32-bit
+user words, crosses the receive bytes into clk320 through one elastic
+buffer, and trains every lane after reset: reference search, codes per UI,
+duty trim of the clock lanes, I/Q calibration on 4-UI markers, deskew, and
+byte and word alignment. It then tracks drift in short PRBS-7 bursts between
+user words, with a one-UI jump of both codes near either end of the range.
+A slow sideband with request and acknowledge lets two dies train from
+independent resets. The Python model (`model/`, described in
+`model/README.rst`) stands for every block and the channel, with parameters
+characterised from the blocks at each corner, and closes the logic's loops
+at 16 lanes.
+
 ## 2. Results
 
-Every figure below comes from a transistor-level run of the schematic (no
-block is drawn yet), except the channel's, which has no kit devices. The lane
-figures come from the `lane` bench of `signoff/wadiq.toml`, run as
-`signoff sim signoff/wadiq.toml lane --corner NAME` (`make lane`), which
-simulates 4 segments of 192 PRBS-7 bits each through the channel with both
-neighbours switching, so 768 bits are sent at each corner. The eye is the
-worst of the four segments at the receiver pad.
+The figures below come from the sign-off run inside one `.ci/run` on a clean
+clone of commit 6bb7da7 (`signoff run signoff/wadiq.toml`, section 2.5).
+Transistor figures come from the schematic, because no block is drawn yet.
+Model figures come from the Python model of `model/`, whose parameters the
+same bench characterised from the blocks at the same corner. The logic's
+figures come from Icarus and have no corner. The delay-pair figures come
+from `make delaypair`, which is too costly for CI (section 2.5).
 
-| Figure | Limit | typical | slow | fast |
-|---|---|---|---|---|
-| PRBS-7 errors | 0 | 0 | 0 | 0 |
-| PRBS-7 bits compared | at least 508 | 624 | 632 | 620 |
-| Eye height at the pad (mV) | at least 200 at slow | 420.7 | 392.7 | 449.2 |
-| Eye width at the pad (UI) | at least 0.65 at slow | 0.991 | 0.984 | 0.991 |
-| Energy (pJ/b), clock lanes shared over 16 | at most 12 at typical | 4.75 | 4.09 | 5.68 |
-| Input-referred offset, 3 sigma of 30 samples (mV) | at most 25 | 14.9 | not run | not run |
+### 2.1 Specification rows
 
-The offset figure comes from the `offset` bench of the same configuration,
-a fixed-seed mismatch run of rx_amp with one sampler (30 samples at typical).
+Each row of the specification is listed with its limit and its figure at the
+three corners: typical (tt, 1.20 V, 25 C), slow (ss, 1.14 V, 125 C,
+resistors and capacitors at wcs) and fast (ff, 1.26 V, -40 C, at bcs). A
+dash marks a corner that the row does not name.
 
-The configuration adds three rows of its own for faults found in the design
-reviews. They come from the same lane runs and from the `retimer` bench
-(`python -m wadiq.retimer_sweep`), which sweeps ph0's delay over one rxclk320
-period with both start states of the clock divider.
+| Row | Source | Limit | typical | slow | fast |
+|---|---|---|---|---|---|
+| PRBS-7 errors, trained codes, neighbours switching | schematic | 0 | 0 | 0 | 0 |
+| PRBS-7 bits compared | schematic | at least 508 | 522 | 523 | 521 |
+| Eye height at the pad (mV) | schematic | at least 200 | - | 383.9 | - |
+| Eye width at the pad (UI) | schematic | at least 0.65 (0.72 stretch) | - | 0.9788 | - |
+| Energy per bit, clock lanes over 16 (pJ/b) | schematic | at most 12 | 5.046 | - | - |
+| Eye width, model against transistors, worse of pad and rx_amp output (%) | model and schematic | at most 20 | 1.18 | 1.94 | 0.71 |
+| I/Q error after calibration (ps) | schematic | at most 12 | 0.25 | 1.65 | 0.95 |
+| Duty-cycle error of the sampling phases (ps) | schematic | at most 12 (stretch) | 3.04 | 7.50 | 5.75 |
+| Clock-path drift, codes frozen at typical (ps) | schematic and model | none | 0 | 716.8 | -449.4 |
+| Deskew range of each line (UI) | schematic, `make delaypair` | at least 1.0 | 2.832 | 3.462 | 2.435 |
+| Largest deskew step (ps) | schematic, `make delaypair` | at most 16 | 2.71 | 3.24 | 2.54 |
+| Deskew steps that add no delay | schematic, `make delaypair` | 0 | 0 | 0 | 0 |
+| Offset of rx_amp and sampler, 3 sigma of 30 samples (mV) | schematic | within 25 | 9.17 | - | - |
+| Tracking skew through the ramp (ps) | model | at most 20 | 19.09 | 18.53 | 16.36 |
+| Drift through the ramp, codes frozen (ps) | model | none | 536.1 | 739.7 | 511.7 |
+| Bathtub margin at an estimated 1e-12, 2 ps rms jitter (UI) | model | at least 0.2 (0.25 stretch) | 0.4166 | 0.4091 | 0.4221 |
+| Logic bench failures, passed cases | Icarus | 0, at least 5 | 0, 11 | - | - |
+| Logic outputs unknown after reset | Icarus | 0 | 0 | - | - |
+| Setup and hold slack, route violations | flow | | not built | | |
+
+The energy at typical comes from 6.88 mW in the transmit data lane, 4.80 mW
+in the receive data lane with its delay pair, and 13.58 mW and 6.24 mW in the
+transmit and receive sides of the two clock lanes, shared over 16 lanes. The bathtub and tracking rows are estimates of the model,
+with 2 ps rms random jitter, rx_amp's characterised input-referred noise and
+a 25 mV sampler offset of the worse sign. The frozen drift is how far ph0
+sits, with the codes trained at typical, from where this corner's own
+training puts it. The offset row names the typical corner only.
+
+### 2.2 Trained codes
+
+At each corner the lane bench characterises the blocks, trains the RTL in
+Icarus on the model of that corner (16 lanes, one die looped back to
+itself), and runs the transistor lane on the codes that lane 7 found. The
+model's own centring calculates codes as a cross-check, shown beside them.
+
+| Corner | Reference | Clock references I/Q | I code | Q code | edge_sel | Calculated (ref, clock refs, I, Q) |
+|---|---|---|---|---|---|---|
+| typical | 19 | 21/21 | 313 | 313 | 0 | 20, 20/20, 313, 313 |
+| slow | 19 | 19/19 | 201 | 201 | 0 | 19, 20/20, 201, 202 |
+| fast | 19 | 21/21 | 343 | 343 | 0 | 20, 21/21, 344, 344 |
+
+The training trace below shows lane 7's codes and the clock references
+against word time, from die B's reset release to trained
+(`python -m wadiq.train --plots`, typical table).
+
+![Training trace of lane 7 on the typical table](doc/plots/training_trace.png)
+
+### 2.3 Own rows
+
+The configuration adds rows of its own for faults found in the design
+reviews and at the crossed corners (`doc/crossed_corners.rst`). The cold and
+hot rows run at a locked corner with the crossing's supply and temperature.
 
 | Own row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| Delay-line range in the lane's clock path (UI) | at least 2.25 at fast | 2.72 | 3.36 | 2.34 |
-| Least setup of the retimer hand-off (ps) | at least 200 | 345 | 321 | 354 |
-| Least hold of the retimer hand-off (ps) | at least 200 | 324 | 298 | 336 |
+| Delay range in the lane's clock path (UI) | at least 2.25 at fast | - | - | 2.434 |
+| Delay range at slow, 1.14 V, -40 C (UI) | at least 2.25 | - | 2.309 | - |
+| Least setup of the retimer hand-off (ps) | at least 200 | 344.2 | 329.2 | 355.9 |
+| Least hold of the retimer hand-off (ps) | at least 200 | 334.9 | 319.1 | 334.9 |
 | Wrong retimer bytes over the sweep | 0 | 0 | 0 | 0 |
+| Retimer setup and hold at slow, 1.14 V, -40 C (ps) | at least 200 | - | 322.3, 322.4 | - |
+| Offset at fast, 1.14 V, 125 C, 3 sigma of 30 samples (mV) | within 25 | - | - | 16.18 |
+| phase_buffer skew at fast, 1.14 V, 125 C (ps) | within 3 | - | - | 2.18 |
+| ref_dac DNL, worst of 30 samples (LSB) | at most 0.5 | 0.19 | 0.25 | 0.28 |
+| ref_dac steps that do not raise the reference | 0 | 0 | 0 | 0 |
 
-The lane's reference code, I and Q delay codes and edge_sel are not typed
-in and are not yet trained by the logic. At each corner the lane bench first
-runs two block decks on transistors: the driver into the channel and the
-termination with the reference DAC at all 64 codes, which gives the pad levels
-and the reference code nearest their middle, and the clock path (both clock
-lanes' receivers, the delay pair and the data amplifier, fed the same pad
-waveform) with the delay codes stepped over 9 values, which gives the code
-whose clock delay is a whole number of UI nearest mid-range, and the phase of
-ph0 against rxclk320 from which edge_sel follows. The codes found were:
+The specification names a resistor-string reference DAC. ref_dac is an
+R-2R ladder instead, because a 64-tap string with its selection tree costs
+about 130 switches, and each lane holds three DACs. The ladder is kept only
+while the two ref_dac rows hold over 30 fixed-seed mismatch samples at each
+corner (review LR-3).
 
-| Corner | Pad high (V) | Reference code | I code | Q code | edge_sel |
-|---|---|---|---|---|---|
-| typical | 0.433 | 20 | 171 | 171 | 1 |
-| slow | 0.410 | 20 | 243 | 243 | 0 |
-| fast | 0.455 | 19 | 170 | 170 | 1 |
+### 2.4 Plots
 
-Power at typical, from the same run, is 7.13 mW for the transmit data lane,
-3.85 mW for the receive data lane with its delay pair, and 13.57 mW and
-5.36 mW for the transmit and receive sides of the two clock lanes.
+The eye at the receiver pad at slow comes from the same lane run. The
+bathtub is the model's at slow, on the committed slow table
+(`python -m wadiq.model_bench --plots`).
 
-![Eye at the receiver pad at typical](doc/plots/eye_typical.png)
+![Eye at the receiver pad at slow](doc/plots/eye_slow.png)
+
+![Model bathtub at slow](doc/plots/bathtub_slow.png)
 
 The channel figures come from `python -m wadiq.channel` (`make channel`).
 The trace loses 3.0 dB at 1.28 GHz (3.1 dB with 200 fF pads), its pulse
@@ -95,26 +153,31 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-Block figures and their corners are collected in `doc/design_review.rst` and
-`doc/design_notes.rst`. Everything not yet met or not yet built stands in
-`signoff/pending`.
+### 2.5 CPU time
 
-### CPU time
+The `.ci/run` of section 2 took 18.7 minutes of wall time on 8 cores and
+78.3 minutes of CPU time (user and system of all its children). It ended in
+SIGNOFF FAIL, because the faults check does not count `fault_amp_load` as
+caught (review LR-2 and design note 8.5). That fault
+has stood in `signoff/pending` since, and nothing else was changed but the
+documents and the eye plot's script. The sign-off run starts
+one bench at a time, with its corners side by side. Each command bench
+prints its own CPU time, which is listed below. The deck benches and the
+faults' reruns print none, so their share is the rest of the total.
 
-| Bench | CPU time | Wall time |
-|---|---|---|
-| `lane`, typical, code calculation and 4 segments | 64 min | 28 min |
-| `offset`, 30 samples | about 3.5 min | |
-| `retimer`, per corner | about 5 min | |
-| `python -m wadiq.channel` | 19 s | |
-| tests | 2 s | |
+| Bench | typical | slow | fast |
+|---|---|---|---|
+| `lane`: characterisation, training and 67 bytes on transistors | 14.8 min | 13.4 min | 15.7 min |
+| `clockpath` | 2.9 min | 3.6 min | 3.6 min |
+| `model` | 2.0 min | 2.0 min | 2.0 min |
+| `retimer` (and the cold rows at slow, 1.9 min) | 1.8 min | 1.7 min | 2.3 min |
+| `logic`, no corner | 0.7 min | | |
+| Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 9.9 min in all | | |
+| `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 
-The lane at typical costs about four times the 15 CPU minutes that the plan
-allowed. It holds about 1,200 kit devices, and the many unrelated edges keep
-ngspice's step near 6 ps. The times were taken while other simulations
-shared the machine. The slow and fast lanes ran beside it and were not timed
-on their own. A whole `.ci/run` on a clean clone, with the three corners of
-every bench side by side on 8 cores, took about 40 minutes.
+The lane bench meets its 20-minute budget at every corner. The delay-pair
+sweep costs about seven times its 5-minute budget (design note 6.8), so its
+three rows stay pending.
 
 ## 3. Set-up and use
 
