@@ -248,9 +248,11 @@ says otherwise.
    Each segment paid for its own operating point (about 30 s) and 12 ns of
    warm-up. Sampling the bytes from 1.2 ns showed no error at all, so the
    lane now runs as one stretch of 67 bytes from one operating point and
-   starts comparing after 4 ns. It compares 521 bits at typical and costs
-   about 20 CPU minutes (1,233 s at a load of 7 on 8 cores) against 64
-   before.
+   starts comparing after 4 ns. It compares 521 to 523 bits and, in the
+   CI run recorded in the README, costs 12.8 to 15.8 CPU minutes a corner
+   with its characterisation and training, against 64 at typical before.
+   A run at typical under a load of 7 on 8 cores took 23.6, so the figure
+   moves with the machine's load.
 
 6.8 Cost of the delay-pair sweep
    The first delay-pair deck swept every code in its own settled window and

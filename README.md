@@ -48,7 +48,8 @@ at 16 lanes.
 ## 2. Results
 
 The figures below come from the sign-off run inside one `.ci/run` on a clean
-clone of commit 6bb7da7 (`signoff run signoff/wadiq.toml`, section 2.5).
+clone of commit f4dd356 (`signoff run signoff/wadiq.toml`, section 2.5),
+which ended SIGNOFF OPEN with every failure on the pending list.
 Transistor figures come from the schematic, because no block is drawn yet.
 Model figures come from the Python model of `model/`, whose parameters the
 same bench characterised from the blocks at the same corner. The logic's
@@ -86,9 +87,10 @@ dash marks a corner that the row does not name.
 
 The energy at typical comes from 6.88 mW in the transmit data lane, 4.80 mW
 in the receive data lane with its delay pair, and 13.58 mW and 6.24 mW in the
-transmit and receive sides of the two clock lanes, shared over 16 lanes. The bathtub and tracking rows are estimates of the model,
-with 2 ps rms random jitter, rx_amp's characterised input-referred noise and
-a 25 mV sampler offset of the worse sign. The frozen drift is how far ph0
+transmit and receive sides of the two clock lanes, shared over 16 lanes. The
+bathtub and tracking rows are estimates of the model, with 2 ps rms random
+jitter, rx_amp's characterised input-referred noise and a 25 mV sampler
+offset of the worse sign. The frozen drift is how far ph0
 sits, with the codes trained at typical, from where this corner's own
 training puts it. The offset row names the typical corner only.
 
@@ -156,23 +158,22 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 ### 2.5 CPU time
 
 The `.ci/run` of section 2 took 18.7 minutes of wall time on 8 cores and
-78.3 minutes of CPU time (user and system of all its children). It ended in
-SIGNOFF FAIL, because the faults check does not count `fault_amp_load` as
-caught (review LR-2 and design note 8.5). That fault
-has stood in `signoff/pending` since, and nothing else was changed but the
-documents and the eye plot's script. The sign-off run starts
-one bench at a time, with its corners side by side. Each command bench
-prints its own CPU time, which is listed below. The deck benches and the
-faults' reruns print none, so their share is the rest of the total.
+76.8 minutes of CPU time (user and system, measured by GNU time around it),
+so a 2-core machine needs at least 39 minutes. The
+sign-off run starts one bench at a time, with its corners side by side. Each
+command bench prints its own CPU time, which is listed below. The deck
+benches and the faults' reruns print none, so their share is the rest of
+the total. That run printed the CPU total as zero, because `times` ran in a
+pipeline's subshell. `.ci/run` now runs it in its own shell.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `lane`: characterisation, training and 67 bytes on transistors | 14.8 min | 13.4 min | 15.7 min |
-| `clockpath` | 2.9 min | 3.6 min | 3.6 min |
-| `model` | 2.0 min | 2.0 min | 2.0 min |
-| `retimer` (and the cold rows at slow, 1.9 min) | 1.8 min | 1.7 min | 2.3 min |
-| `logic`, no corner | 0.7 min | | |
-| Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 9.9 min in all | | |
+| `lane`: characterisation, training and 67 bytes on transistors | 14.5 min | 12.8 min | 15.8 min |
+| `clockpath` | 2.6 min | 3.2 min | 3.1 min |
+| `model` | 1.9 min | 1.8 min | 2.2 min |
+| `retimer` (and the cold rows at slow, 2.0 min) | 2.0 min | 1.8 min | 2.3 min |
+| `logic`, no corner | 1.0 min | | |
+| Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 10.0 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 
 The lane bench meets its 20-minute budget at every corner. The delay-pair
