@@ -195,6 +195,17 @@ says otherwise.
    negative and outside the search. The sent stream is now cut at the same
    point.
 
+5.2 Eye plot of one long run
+   The eye plot cut two-UI slices from the start of the run, and the first
+   slice began before the warm-up grid, so it came out short and the slices
+   could not be stacked. Slices that don't lie wholly on the grid are now
+   left out.
+
+5.3 Delay-pair report lost after a whole run
+   A full run of the delay-pair sweep at fast wrote its delay table and then
+   stopped while printing, because one name stood for two values. signoff
+   showed the rows as not measured, so nothing passed. The name was split.
+
 6. Lane testbench
 =================
 

@@ -15,7 +15,8 @@ from wadiq.errors import checked_series, checked_time, crossing_times
 from wadiq.pwl import bit_points, pwl_source
 from wadiq.raw import last_plot
 from wadiq.retimer_sweep import SELECT_HIGH, SELECT_LOW
-from wadiq.spice import SimulationError, corner_from_environment, printed_values, run_deck
+from wadiq.spice import (SimulationError, bus, code_sources, corner_from_environment, printed_values,
+                         run_deck)
 
 # -----------------------------------------------------------------------------
 # Timing of the benches
@@ -350,20 +351,6 @@ def write_table(table, path):
 # Deck pieces
 # -----------------------------------------------------------------------------
 
-def bus(prefix, width):
-    return " ".join(f"{prefix}{bit}" for bit in range(width))
-
-
-def static_code(prefix, code, width, vdd, ohms="1k"):
-    """Code bits held through a resistor, as flops drive them."""
-    lines = []
-    for bit in range(width):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines += [f"v{prefix}{bit} {prefix}{bit}_source 0 {level:g}",
-                  f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} {ohms}"]
-    return lines
-
-
 def clock_source(name, node, vdd, delay, period=PERIOD, edge=BENCH_EDGE, low=0.0, start_high=False):
     """A square wave through the bench's source impedance, first edge rising
     (or falling) at delay."""
@@ -517,7 +504,8 @@ def small_signal_body(mid, ref, vdd):
              "xesd pad vdd 0 pad_esd",
              "xterm pad 0 rx_term", "",
              "* reference at the code nearest the mid level"]
-    lines += static_code("ref", ref, 6, vdd)
+    for bit in range(6):
+        lines.append(f"rref{bit} {'vdd' if (ref >> bit) & 1 else '0'} ref{bit} 1k")
     lines += [f"xdac {bus('ref', 6)} vref vdd 0 ref_dac",
               "xamp pad vref outp outn vdd 0 rx_amp", "",
               "* four samplers, two evaluating and two in reset",
@@ -718,7 +706,7 @@ def clock_lane(name, code, vdd, low, high, divider):
     and, for the I lane, the divider."""
     lines = [f"* clock lane at reference code {code}"]
     lines += pad_source(f"pad_{name}", f"pad_{name}", low, high, CLOCK_START)
-    lines += static_code(f"ref_{name}_", code, 6, vdd)
+    lines += code_sources(f"ref_{name}_", code, 6, vdd)
     lines += [f"xesd_{name} pad_{name} vdd 0 pad_esd",
               f"xterm_{name} pad_{name} 0 rx_term",
               f"xdac_{name} {bus(f'ref_{name}_', 6)} vref_{name} vdd 0 ref_dac",
@@ -866,7 +854,7 @@ def delay_body(vdd, output_cm):
               f"rinp inp_source inp {AMP_OHMS}",
               f"rinn inn_source inn {AMP_OHMS}"]
     lines += [f"xsampler{phase} inp inn ph{phase} q{phase} qb{phase} vdd 0 sampler" for phase in range(4)]
-    lines += static_code("edge_sel", 0, 1, vdd)
+    lines += code_sources("edge_sel", 0, 1, vdd)
     lines += [f"xretimer q0 q1 q2 q3 ph0 ph1 ph2 ph3 rxclk320 edge_sel0 {bus('byte', 8)} vdd 0 rx_retimer", ""]
     stop = rising_launch(max(LINES["i"][-1][1], LINES["q"][-1][1])) + DELAY_TAIL
     saved = ["v(ck_i)", "v(ck_q)", "v(rxclk320)", "v(xpair.xline_i.b4)", "v(xpair.xline_q.b4)"]
@@ -1018,11 +1006,12 @@ def sampler_body(vdd, ref, ph_edge, points, stop):
     text = " ".join(f"{time:.6e} {level:.6f}" for time, level in points)
     lines += [f"vpad pad_source 0 pwl({text})", f"rpad pad_source pad {SOURCE_OHMS}",
               "xesd pad vdd 0 pad_esd", "xterm pad 0 rx_term"]
-    lines += static_code("ref", ref, 6, vdd)
+    for bit in range(6):
+        lines.append(f"rref{bit} {'vdd' if (ref >> bit) & 1 else '0'} ref{bit} 1k")
     lines += [f"xdac {bus('ref', 6)} vref vdd 0 ref_dac",
               "xamp pad vref outp outn vdd 0 rx_amp"]
     lines += [f"xsampler{phase} outp outn ph{phase} q{phase} qb{phase} vdd 0 sampler" for phase in range(4)]
-    lines += static_code("edge_sel", 0, 1, vdd)
+    lines += code_sources("edge_sel", 0, 1, vdd)
     lines += [f"xretimer q0 q1 q2 q3 ph0 ph1 ph2 ph3 rxclk320 edge_sel0 {bus('byte', 8)} vdd 0 rx_retimer", ""]
     saved = ["v(pad)", "v(outp)", "v(outn)"] + [f"v(ph{phase})" for phase in range(4)]
     saved += [f"v(q{phase})" for phase in range(4)]
@@ -1190,6 +1179,8 @@ def drift_body(vdd, low, high, ref, points, stops):
              "vsupply vdd 0 {vdd}", "",
              "* clock I lane at the reset reference, into its delay line at the mid code"]
     lines += pad_source("pad_clock", "pad_clock", low, high, DRIFT_START)
+    # The code bits are tied to the supply node, not to code_sources' fixed
+    # levels, so they follow the supply of each drift point as flops would.
     for bit in range(6):
         lines.append(f"rclock_ref{bit} {'vdd' if (CLOCK_REF >> bit) & 1 else '0'} clock_ref{bit} 1k")
     lines += ["xesd_clock pad_clock vdd 0 pad_esd",
@@ -1331,6 +1322,11 @@ def assemble(corner, state, command):
         "drift": {"clock_per_volt": drift["clock_per_volt"], "clock_per_kelvin": drift["clock_per_kelvin"],
                   "data_per_volt": drift["data_per_volt"], "data_per_kelvin": drift["data_per_kelvin"]},
     }
+
+
+def characterised_table(corner, command, path, ledger=None):
+    """Characterise the blocks at corner and write the table to path."""
+    return write_table(characterise(corner, command, ledger), path)
 
 
 def characterise(corner, command=None, ledger=None, state=None):

@@ -11,10 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from wadiq.characterise import characterised_table
 from wadiq.errors import checked_series, checked_time, crossing_times
-from wadiq.lane import EDGE, GRID, PERIOD, SOURCE_OHMS, START, UI, bus, code_sources, phase_sources
+from wadiq.lane import EDGE, GRID, PERIOD, SOURCE_OHMS, START, UI, phase_sources
 from wadiq.raw import RawError, last_plot
-from wadiq.spice import SimulationError, corner_from_environment, run_deck
+from wadiq.spice import SimulationError, bus, code_sources, corner_from_environment, run_deck
+from wadiq.train import TrainingError, train
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL_TABLE = ROOT / "model" / "tables" / "tt_1p20V_25C.json"
@@ -431,16 +433,6 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def characterised_table(corner):
-    try:
-        from wadiq.characterise import characterise, write_table
-    except ImportError as error:
-        raise SimulationError(f"block characterisation is not available ({error})") from error
-    result = characterise(corner)
-    table = result[0] if isinstance(result, tuple) else result
-    return Path(write_table(table, corner.folder / "characterise" / "table.json"))
-
-
 def typical_table_problem(path=TYPICAL_TABLE):
     """Why the committed typical table can't stand for typical training, or None."""
     if not path.is_file():
@@ -472,10 +464,6 @@ def trained_codes(table_path, folder, name, q_skew=Q_SKEW, ref_offset=0):
     trains on the model. A ref_offset moves the reference lane's reference
     by that many codes after reference search, so that the lane calibrates
     I and Q on a threshold away from the trained one (review DR-2)."""
-    try:
-        from wadiq.train import TrainingError, train
-    except ImportError as error:
-        raise SimulationError(f"training on the model is not available ({error})") from error
     options = {}
     if ref_offset:
         offsets = [0] * LANES
@@ -573,7 +561,8 @@ def main(arguments=None):
         table = options.table
         print(f"# parameter table given: {table}")
     else:
-        table = characterised_table(corner)
+        table = characterised_table(corner, f"signoff sim signoff/wadiq.toml clockpath --corner {corner.name}",
+                                    corner.folder / "characterise" / "table.json")
         ledger["characterisation"] = cpu_seconds() - start
 
     # training at this corner and at typical

@@ -10,8 +10,9 @@ import re
 import sys
 from pathlib import Path
 
-from wadiq.characterise import characterise, measure_levels, write_table
-from wadiq.lane import REFERENCE_LANE, run_lane, trained_codes
+from model import parameters
+from wadiq.characterise import characterised_table, measure_levels
+from wadiq.lane import REFERENCE_LANE, codes_text, run_lane, trained_codes
 from wadiq.spice import SimulationError, corner_from_environment
 from wadiq.train import TrainingError, train
 
@@ -71,13 +72,13 @@ def main(arguments=None):
     if options.receive_table:
         receiving = receive_corner(corner, vdd_rx)
         ledger = {}
-        table_path = write_table(characterise(receiving, f"crossed_lane at {corner.name}", ledger),
-                                 receiving.folder / "table.json")
+        table_path = characterised_table(receiving, f"crossed_lane at {corner.name}", receiving.folder / "table.json",
+                                         ledger)
         print(f"# characterisation at {vdd_rx:.3f} V: {sum(ledger.values()):.0f} CPU s")
     training = train(table_path, corner.folder / "training")
-    settings = trained_codes(training)
+    settings = trained_codes(training, parameters.load(table_path))
     print(f"# training on {table_path}: {training.cpu_seconds:.0f} CPU s")
-    print(f"# trained codes of lane {REFERENCE_LANE}: {settings.text()}")
+    print(f"# trained codes of lane {REFERENCE_LANE}: {codes_text(settings)}")
 
     # Neighbours swing as the transmitting die's own driver
     ledger = {}

@@ -12,11 +12,11 @@ from model import centring, clock, parameters, rx
 from model.channel import lane_responses
 from model.waveform import eyes as model_eyes
 from wadiq import energy, errors, eye
-from wadiq.characterise import characterise, write_table
+from wadiq.characterise import characterised_table
 from wadiq.prbs import prbs7, to_bytes
 from wadiq.pwl import bit_points, pwl_source
 from wadiq.raw import last_plot
-from wadiq.spice import SimulationError, corner_from_environment, run_deck
+from wadiq.spice import SimulationError, bus, code_sources, corner_from_environment, run_deck
 from wadiq.train import TrainingError, train
 
 # -----------------------------------------------------------------------------
@@ -102,36 +102,13 @@ def neighbour_sources(bits_by_neighbour, level_50):
     return lines
 
 
-def code_sources(prefix, code, width, vdd):
-    """Static code bits, each through 1 kohm."""
-    lines = []
-    for bit in range(width):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 {level}")
-        lines.append(f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
-    return lines
-
-
-def bus(prefix, width):
-    return " ".join(f"{prefix}{bit}" for bit in range(width))
-
-
 # -----------------------------------------------------------------------------
 # Lane deck
 # -----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class LaneCodes:
-    ref: int
-    clock_ref_i: int
-    clock_ref_q: int
-    code_i: int
-    code_q: int
-    edge_sel: int
-
-    def text(self):
-        return (f"ref {self.ref}, clock refs {self.clock_ref_i}/{self.clock_ref_q}, "
-                f"I {self.code_i}, Q {self.code_q}, edge_sel {self.edge_sel}")
+def codes_text(codes):
+    return (f"ref {codes.ref_code}, clock refs {codes.clock_ref_i}/{codes.clock_ref_q}, "
+            f"I {codes.i_code}, Q {codes.q_code}, edge_sel {codes.edge_sel}")
 
 
 def lane_body(vdd, settings, sent_bits, neighbour_bits, stop, level_50, vdd_rx=None):
@@ -173,9 +150,9 @@ def lane_body(vdd, settings, sent_bits, neighbour_bits, stop, level_50, vdd_rx=N
     lines += ["", "* receive clock lanes and data lane"]
     lines += code_sources("clock_ref_i", settings.clock_ref_i, 6, vdd_rx)
     lines += code_sources("clock_ref_q", settings.clock_ref_q, 6, vdd_rx)
-    lines += code_sources("ref", settings.ref, 6, vdd_rx)
-    lines += code_sources("code_i", settings.code_i, 9, vdd_rx)
-    lines += code_sources("code_q", settings.code_q, 9, vdd_rx)
+    lines += code_sources("ref", settings.ref_code, 6, vdd_rx)
+    lines += code_sources("code_i", settings.i_code, 9, vdd_rx)
+    lines += code_sources("code_q", settings.q_code, 9, vdd_rx)
     lines += code_sources("edge_sel", settings.edge_sel, 1, vdd_rx)
     lines += [f"xclock_rx clock_i_rx clock_q_rx {bus('clock_ref_i', 6)} {bus('clock_ref_q', 6)} "
               "ck_i ck_q rxclk320 vdd_rx_clock 0 clock_rx",
@@ -276,7 +253,7 @@ def model_agreement(table, settings, result):
     transistors, on the lane's own bits (review LR-2)."""
     sent_bits, neighbour_bits = lane_bits()
     pad, amp = model_eyes(table, sent_bits, [neighbour_bits[1], neighbour_bits[3]], neighbour_lag(table),
-                          settings.ref)
+                          settings.ref_code)
     errors_pct = {"pad": width_error_percent(pad.width, result.pad.width),
                   "amplifier output": width_error_percent(amp.width, result.amp.width)}
     return pad, amp, errors_pct
@@ -286,35 +263,32 @@ def model_agreement(table, settings, result):
 # Codes
 # -----------------------------------------------------------------------------
 
-def trained_codes(training, lane=REFERENCE_LANE):
+def trained_codes(training, table, lane=REFERENCE_LANE):
     codes = training.lanes[lane]
     if codes["failed_step"] is not None:
         raise TrainingError(f"lane {lane} failed training at {codes['failed_step']}")
-    return LaneCodes(codes["ref_code"], training.clock_ref_i, training.clock_ref_q,
-                     codes["i_code"], codes["q_code"], codes["edge_sel"])
+    return centring.Codes(codes["ref_code"], training.clock_ref_i, training.clock_ref_q, codes["i_code"],
+                          codes["q_code"], codes["edge_sel"], centring.codes_per_ui(table))
 
 
 def calculated_codes(table):
     """The codes that the model's own centring gives, as a cross-check."""
-    found = centring.centre(table, rx.sampler_input(table, lane_responses(table)))
-    return LaneCodes(found.ref_code, found.clock_ref_i, found.clock_ref_q, found.i_code, found.q_code,
-                     found.edge_sel)
+    return centring.centre(table, rx.sampler_input(table, lane_responses(table)))
 
 
 def main():
     corner = corner_from_environment()
 
     ledger = {}
-    data = characterise(corner, f"lane bench at {corner.name}", ledger)
-    table_path = write_table(data, corner.folder / "table.json")
+    table_path = characterised_table(corner, f"lane bench at {corner.name}", corner.folder / "table.json", ledger)
     table = parameters.load(table_path)
     print(f"# characterisation: {sum(ledger.values()):.0f} CPU s in {len(ledger)} decks")
 
     training = train(table_path, corner.folder / "training")
-    settings = trained_codes(training)
+    settings = trained_codes(training, table)
     print(f"# training: {training.cpu_seconds:.0f} CPU s")
-    print(f"# trained codes of lane {REFERENCE_LANE}: {settings.text()}")
-    print(f"# calculated codes from the model: {calculated_codes(table).text()}")
+    print(f"# trained codes of lane {REFERENCE_LANE}: {codes_text(settings)}")
+    print(f"# calculated codes from the model: {codes_text(calculated_codes(table))}")
 
     result = run_lane(corner, settings, table.tx.level_50_v)
     print(f"# transistor lane: {result.cpu_seconds:.0f} CPU s, {result.count.errors} errors in "

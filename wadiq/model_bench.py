@@ -13,6 +13,7 @@ from model import centring, eye, parameters, rx, tracking, tx
 from model.channel import ChannelError, lane_responses
 from model.port import UI
 from model.waveform import eyes as model_eyes
+from wadiq.characterise import characterised_table
 from wadiq.prbs import prbs7
 from wadiq.spice import SimulationError, corner_from_environment
 
@@ -30,14 +31,6 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
-def characterised_table(corner):
-    """Characterise the blocks at the bench's corner into its run folder."""
-    from wadiq.characterise import characterise, write_table
-
-    table = characterise(corner, f"signoff sim signoff/wadiq.toml model --corner {corner.name}")
-    return Path(write_table(table, corner.folder / "table.json"))
 
 
 def trained_codes(table, table_path, folder, front):
@@ -235,7 +228,9 @@ def main(arguments=None):
             table_path, folder = options.table, RUN_FOLDER
         else:
             corner = corner_from_environment()
-            table_path, folder = characterised_table(corner), corner.folder
+            table_path = characterised_table(corner, f"signoff sim signoff/wadiq.toml model --corner {corner.name}",
+                                             corner.folder / "table.json")
+            folder = corner.folder
         before = cpu_seconds()
         figures = run(table_path, folder, trained=not options.untrained)
         report(figures[0], table_path, *figures[1:])

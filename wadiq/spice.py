@@ -42,6 +42,24 @@ def corner_from_environment():
 
 
 # -----------------------------------------------------------------------------
+# Deck lines
+# -----------------------------------------------------------------------------
+
+def code_sources(prefix, code, width, vdd):
+    """Static code bits, each through 1 kohm, as flops drive them."""
+    lines = []
+    for bit in range(width):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 {level}")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_source {prefix}{bit} 1k")
+    return lines
+
+
+def bus(prefix, width):
+    return " ".join(f"{prefix}{bit}" for bit in range(width))
+
+
+# -----------------------------------------------------------------------------
 # Running a deck
 # -----------------------------------------------------------------------------
 
