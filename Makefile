@@ -48,7 +48,7 @@ lint:
 ref_dac: setup
 	signoff sim $(CONFIG) ref_dac_dnl --corner $(CORNERS) --out build/signoff/ref_dac
 
-# The delay-pair sweep costs about 35 CPU minutes a corner, so it runs
+# The delay-pair sweep costs 36 to 40 CPU minutes a corner, so it runs
 # outside CI (two ngspice runs at a time for each corner).
 delaypair: setup
 	signoff sim benches/delay.toml delaypair --corner $(CORNERS) --out build/signoff/delaypair -j 1
@@ -73,8 +73,8 @@ clean:
 # -----------------------------------------------------------------------------
 # Model parameter tables
 # -----------------------------------------------------------------------------
-# Each table comes from the transistor blocks at its corner, about 3 CPU
-# minutes each. make -j2 tables runs two corners at once.
+# Each table comes from the transistor blocks at its corner, about 1.5 CPU
+# minutes each. make -j3 tables runs the three corners at once.
 
 TABLE_CORNERS := tt_1p20V_25C ss_1p14V_125C ff_1p26V_m40C
 TABLES        := $(TABLE_CORNERS:%=model/tables/%.json)

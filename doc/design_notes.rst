@@ -260,7 +260,7 @@ says otherwise.
    warm-up. Sampling the bytes from 1.2 ns showed no error at all, so the
    lane now runs as one stretch of 67 bytes from one operating point and
    starts comparing after 4 ns. It compares 521 to 523 bits and, in the
-   CI run recorded in the README, costs 12.8 to 15.8 CPU minutes a corner
+   CI run recorded in the README, costs 13.5 to 16.9 CPU minutes a corner
    with its characterisation and training, against 64 at typical before.
    A run at typical under a load of 7 on 8 cores took 23.6, so the figure
    moves with the machine's load.

@@ -48,13 +48,15 @@ at 16 lanes.
 ## 2. Results
 
 The figures below come from the sign-off run inside one `.ci/run` on a clean
-clone of commit f4dd356 (`signoff run signoff/wadiq.toml`, section 2.5),
+clone of commit 351d115 (`signoff run signoff/wadiq.toml`, section 2.5),
 which ended SIGNOFF OPEN with every failure on the pending list.
 Transistor figures come from the schematic, because no block is drawn yet.
 Model figures come from the Python model of `model/`, whose parameters the
 same bench characterised from the blocks at the same corner. The logic's
 figures come from Icarus and have no corner. The delay-pair figures come
-from `make delaypair`, which is too costly for CI (section 2.5).
+from `signoff sim benches/delay.toml delaypair`, the command of
+`make delaypair`, run once at each corner on the same circuits, outside CI
+because it is too costly (section 2.5).
 
 ### 2.1 Specification rows
 
@@ -157,23 +159,22 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 
 ### 2.5 CPU time
 
-The `.ci/run` of section 2 took 18.7 minutes of wall time on 8 cores and
-76.8 minutes of CPU time (user and system, measured by GNU time around it),
-so a 2-core machine needs at least 39 minutes. The
+The `.ci/run` of section 2 took 20.0 minutes of wall time on 8 cores, and
+printed 81 min 44 s of user and 34 s of system time for all its children
+(82.3 CPU minutes), so a 2-core machine needs at least 42 minutes. The
 sign-off run starts one bench at a time, with its corners side by side. Each
 command bench prints its own CPU time, which is listed below. The deck
 benches and the faults' reruns print none, so their share is the rest of
-the total. That run printed the CPU total as zero, because `times` ran in a
-pipeline's subshell. `.ci/run` now runs it in its own shell.
+the total.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `lane`: characterisation, training and 67 bytes on transistors | 14.5 min | 12.8 min | 15.8 min |
-| `clockpath` | 2.6 min | 3.2 min | 3.1 min |
-| `model` | 1.9 min | 1.8 min | 2.2 min |
-| `retimer` (and the cold rows at slow, 2.0 min) | 2.0 min | 1.8 min | 2.3 min |
-| `logic`, no corner | 1.0 min | | |
-| Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 10.0 min in all | | |
+| `lane`: characterisation, training and 67 bytes on transistors | 15.4 min | 13.5 min | 16.9 min |
+| `clockpath` | 2.6 min | 3.6 min | 3.7 min |
+| `model` | 2.0 min | 1.9 min | 2.4 min |
+| `retimer` (and the cold rows at slow, 2.0 min) | 2.3 min | 2.0 min | 2.6 min |
+| `logic`, no corner | 1.1 min | | |
+| Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 10.3 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 
 The lane bench meets its 20-minute budget at every corner. The delay-pair
@@ -199,10 +200,10 @@ runs `make check` and prints the CPU time of the run and the pending list.
 | `make test` | Python tests (model, measurement code, benches' helpers) and the channel check. |
 | `make lint` | Checks that the microcode package is current, then Verilator `--lint-only -Wall` and Yosys `read_slang` with no latches. |
 | `make lane CORNER=...` | The transistor lane at one corner, with its characterisation and training. |
-| `make tables` | Characterises the blocks at the three corners and writes `model/tables/`, which the logic bench reads. `make -j3 tables` takes about 3 minutes. |
+| `make tables` | Characterises the blocks at the three corners and writes `model/tables/`, which the logic bench reads. `make -j3 tables` takes about 2 minutes. |
 | `make delaypair` | The delay pair swept over all 512 codes at the three corners, about 38 CPU minutes a corner. |
 | `make ref_dac` | ref_dac's DNL over 30 mismatch samples at the three corners. |
-| `make crossed` | Every block's bench at the crossed corners of `benches/crossed.toml` and the split-supply lane segments, about 50 CPU minutes. |
+| `make crossed` | Every block's bench at the crossed corners of `benches/crossed.toml` and the split-supply lane segments, about 50 CPU minutes. The runs of `doc/crossed_corners.rst` were made with the same commands one at a time; the target as a whole has not been run. |
 | `make channel` | Channel figures and plots. |
 
 `python -m wadiq.train --plots` trains the logic on the typical table and
