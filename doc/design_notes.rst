@@ -371,3 +371,127 @@ says otherwise.
    codes (four coarse steps), which the range holds at fast (2.44 UI against
    2.25 UI and 16 codes). The model gives 19.1 ps at typical and 18.5 ps at
    slow, and the logic bench's ramp passes.
+
+9. Layout of the delay pair
+===========================
+
+9.1 Kit LVS reader
+   The kit's KLayout LVS deck reads a MOS device only from an M line, not
+   from an X line that calls sg13_lv_nmos, and takes an inline ``$``
+   comment as more nodes. The first run stopped on a pin-count mismatch,
+   because a comment named phase_buffer, and the second compared the layout
+   with an empty schematic. ``make klayout_lvs`` now hands the deck a copy of
+   the schematic with the comments removed and an M before each MOS line.
+
+9.2 LVS script that passes on a mismatch
+   ``run_lvs.py`` exits with 0 and prints a pass when KLayout stops on an
+   error or the netlists differ. The make target reads the match message
+   from the deck's log, so a missing log fails too.
+
+9.3 Poly and metal slivers
+   On one-finger switches the code poly strap stopped 0.07 um short of its
+   contact pad, and left a 0.089 um2 sliver (Gat.b, Gat.e). The gate strips
+   of one-finger decaps and the M2 code strips of one-cell groups were under
+   the minimum area (M1.d, M2.d). The strap now runs into the pad, and the
+   strips were lengthened.
+
+9.4 Spacing in the phase buffer and at the cell ends
+   A via pad of the ibuf track sat 0.155 um from the M1 wire between ibar
+   and ibuf (M1.b), and the vias at the cell ends were on a 0.3 um pitch
+   (V1.b, M2.b, M2.e). The tracks moved to 0.45 um either side, the vss
+   joints at the ends went up to Metal3, and both supplies got Metal2
+   copies that carry one via row.
+
+9.5 Stacked pairs
+   The Metal3 joints at the cell ends stopped 0.1 um inside the cell, so two
+   stacked pairs left a 0.2 um gap. They now run to the edge, and three
+   stacked pairs pass the kit's DRC deck.
+
+9.6 Extracted lines not monotonic
+   The layout draws each group of load cells as one multi-finger transistor
+   pair. Small groups then have unshared diffusions (0.1005 um2 of switch
+   source a finger at one cell against 0.057 um2 at 64), only groups of 8
+   cells or more split their capacitors across the tie strip, and the wiring
+   of a cell's internal node runs from 0.515 to 0.631 fF. Its coupling to
+   the loaded node, which loads the node through the capacitor even with the
+   switch off, runs from 48 to 80 aF. Bits 5 to 8 come out about 4 %
+   heavier a cell than bits 2 to 4, so at typical the step 255 to 256 is
+   -1.1 ps and the steps at 31 to 32 and its repeats reach 7.4 ps
+   (``make delaypair_extracted``, typical and fast). This is not mended, and
+   the monotonic row stays pending.
+
+9.7 Identical load cells, and the full code at slow
+   A second layout drew every load cell alike at a 1.40 um pitch, with its
+   own diffusions, a metal-only copy at each end of a row, the group's join
+   on poly stopped short at group ends, the node strap on Metal2 and the
+   code lines on Metal4 behind vss shields. Per cell the internal node
+   carried 474 aF within 0.1 %, and at typical every carry step was positive
+   (1.45 to 3.22 ps, ``delaypair_carries`` of benches/delay_extracted.toml).
+   The block grew from 8043 to 16295 um2, the unshared switch drains and the
+   longer strap put about 3 fF more on each loaded node, and at slow the
+   full code no longer passed the clock: with code 511 held, b2 rose only to
+   0.675 V in a half period and b4 stayed low. The first layout went back
+   in. The cells must be made alike together with stronger pull-ups in the
+   loaded stages (the 4 um pmos is the slow side at slow and 125 C), which
+   changes the schematic and its range at fast.
+
+9.8 Magic and KLayout disagreed on the code pins
+   In the second layout Magic merged stacked Via3s at a 0.41 um pitch into
+   one and shorted neighbouring code lines in its extraction, while
+   KLayout's LVS matched. Vias closer than 0.22 um are one to Magic, so pin
+   vias must be staggered.
+
+9.9 Loaded nodes above the estimate
+   Each loaded node extracts at 15.6 to 15.8 fF against the 4 fF of the
+   schematic's estimate. For a2 that is 6.5 fF to its own load cells, 6.0 fF
+   to the code lines, 3.1 fF to the supplies and 0.2 fF to other signals.
+   Most of it comes from the 128 source and drain strips of the 0.15 um
+   switch fingers, not from the 42 um node strap, and moving the code lines
+   off the switch rows saved only 0.4 fF. The load is fixed, not switched,
+   so it adds to every code's delay and the range grows: 3.05 UI at typical
+   against 2.83 UI on the schematic.
+
+9.10 Ten times the devices after extraction
+   Magic writes every finger as a device of its own, 4336 against the
+   schematic's 354 instances, and a transient costs about ten times as much.
+   ``make extracted`` merges parallel fingers into one device with m equal
+   to their count (``wadiq/fingers.py``). Junction areas and perimeters are
+   summed and shared out again and every capacitor is kept, so the merged
+   netlist is the same circuit. Both configurations simulate it as their
+   own extraction, which signoff matches against the schematic.
+
+9.11 Time step of the sweep on the extracted pair
+   A 20 ps maximum step saved 28 % of the time points, but on the extracted
+   pair at slow, codes 384 to 511, the two equal lines read up to 13.2 ps
+   apart and single steps scattered from -13 to 17 ps. At 10 ps they agree
+   within 1.5 ps. Gear integration at 20 ps gave 6.0 ps and took as many
+   points as the trapezoidal rule at 10 ps. The sweep keeps 10 ps.
+
+9.12 Pilot of the sweep
+   The pilot measured code 511 four periods after a change from code 0, and
+   on the extracted pair at slow that change swallowed a pulse, which put
+   the estimate of code 511 a whole period late and stopped the sweep. The
+   pilot now holds code 0 on line I and code 511 on line Q from the
+   operating point, and pairs edges through each line's turn node, because
+   each segment takes less than a period at every code. A held code 511
+   swallows its first few pulses too, so the pilot measures late, on the
+   ninth edge, and checks that its last two edges agree within 5 ps.
+
+9.13 Characterisation of the full code at slow
+   With the extracted pair at slow the characterisation stopped: the change
+   to code 511 swallowed the next pulse, and the edge two periods later
+   reached ph0 after the deck's 3 ns tail. Edges were paired by count, so
+   a swallowed pulse would otherwise have shifted every later pair by a
+   period. Each measured edge is now followed node by node (a1, a3, turn,
+   b2, b4, then the phase output), each hop shorter than a period, the
+   full code is measured on the second edge after its change, because its
+   code lines settle in about 1 ns, and the tail is 4 ns.
+
+9.14 Coupling between code lines
+   Neighbouring code lines couple about 93 fF a pair over the cell's length,
+   and each code input carries 114 to 288 fF of wiring. Through its 1 kohm
+   driver a code line settles in well under 1 ns, and a change of one bit
+   kicks its neighbours for about as long. The benches hold the codes
+   static during a measured edge, as training does. The tracking's single
+   code moves between bursts were not simulated on transistors with this
+   coupling.

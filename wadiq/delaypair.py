@@ -14,7 +14,7 @@ import numpy as np
 
 from wadiq.errors import checked_series, checked_time, crossing_times
 from wadiq.raw import last_plot
-from wadiq.spice import SimulationError, corner_from_environment, run_deck
+from wadiq.spice import SimulationError, corner_from_environment, defines, pair_net, run_deck
 
 # -----------------------------------------------------------------------------
 # Bench timing
@@ -35,6 +35,7 @@ WARM_PERIODS = 3
 # A 10 ps step keeps each code step within 0.2 ps of a 2 ps run at the slow
 # corner and 0.3 ps at the fast one. A 20 ps step scatters them by 0.7 ps.
 MAX_STEP = 10e-12
+LOADS = ("clock_buffer", "delay_line_load", "sampler")
 
 # A code change must wait until the last measured edge has left the loaded
 # nodes. It is placed CLEARANCE after that edge is expected at the phase
@@ -50,15 +51,21 @@ LATE_LIMIT = 40e-12
 LONG_SETTLE_CELLS = 7
 RAISED_NODE_SHARE = 0.12
 
-# Pilot: code 0 is measured after the warm-up, code 511 four periods later,
-# and the change between them comes PILOT_CHANGE after the first of the two.
-PILOT_CHANGE = 1.25 * PERIOD
-PILOT_EDGES = (WARM_PERIODS, WARM_PERIODS + 4)
+# Pilot: line I holds code 0 and line Q code 511 from the operating point,
+# and both are measured on rising edge PILOT_EDGE. A held code 511 swallows
+# its first few pulses, and a code change inside the pilot can swallow one
+# too, so edges are paired through the turn between the two segments: each
+# segment takes less than a period at every code, so the first edge after
+# another is its own. The last two measured edges must agree within
+# PILOT_SETTLED.
+PILOT_EDGE = WARM_PERIODS + 6
+PILOT_SETTLED = 5e-12
+TURNS = {"i": "xpair.xline_i.turn", "q": "xpair.xline_q.turn"}
 
 # The first code of a deck holds from the operating point, and its last two
-# warm-up edges must agree within STARTUP_TOLERANCE, which is twice the
-# scatter of a 10 ps step at the fast corner.
-STARTUP_TOLERANCE = 0.6e-12
+# warm-up edges must agree within twice the scatter of the run's time step at
+# the fast corner (0.3 ps at 10 ps, 0.7 ps at 20 ps).
+STARTUP_TOLERANCE = {10e-12: 0.6e-12, 20e-12: 1.4e-12}
 
 DECKS = 4
 RETIMER_INPUT = 10e-15
@@ -167,10 +174,10 @@ def code_sources(prefix, slots, offset, vdd):
     return lines
 
 
-def deck_body(slots, estimate, vdd, include_pair=True):
+def deck_body(slots, estimate, vdd, includes=(), max_step=MAX_STEP, slots_q=None, saved=SAVED):
     bus_i = " ".join(f"code_i{bit}" for bit in range(CODE_BITS))
     bus_q = " ".join(f"code_q{bit}" for bit in range(CODE_BITS))
-    lines = [".include spice/delay_pair.sp"] if include_pair else []
+    lines = [f".include {path}" for path in includes]
     lines += [
         "",
         "* clocks I and Q through the port clock buffers",
@@ -186,7 +193,7 @@ def deck_body(slots, estimate, vdd, include_pair=True):
         "",
         "* code buses, Q a quarter period after I as its clock"]
     lines += code_sources("code_i", slots, 0.0, vdd)
-    lines += code_sources("code_q", slots, PERIOD / 4, vdd)
+    lines += code_sources("code_q", slots_q or slots, PERIOD / 4, vdd)
     lines += [
         "",
         "* delay pair",
@@ -200,9 +207,9 @@ def deck_body(slots, estimate, vdd, include_pair=True):
                   f"cretimer{phase}   ph{phase}         0           {RETIMER_INPUT:g}",
                   f"cwire{phase}      ph{phase}         0           {PHASE_WIRE:g}"]
     lines += ["",
-              ".save " + " ".join(SAVED),
+              ".save " + " ".join(saved),
               ".option klu noinit",
-              f".tran {MAX_STEP:.3e} {stop_time(slots, estimate):.9e}",
+              f".tran {max_step:.3e} {stop_time(slots_q or slots, estimate):.9e}",
               ".control",
               "set filetype=binary",
               "run",
@@ -212,9 +219,23 @@ def deck_body(slots, estimate, vdd, include_pair=True):
     return "\n".join(lines)
 
 
+def startup_tolerance(max_step):
+    steps = sorted(STARTUP_TOLERANCE)
+    if not steps[0] <= max_step <= steps[-1]:
+        raise ValueError(f"no start-up tolerance for a {max_step * 1e12:g} ps time step")
+    return float(np.interp(max_step, steps, [STARTUP_TOLERANCE[step] for step in steps]))
+
+
 def defines_pair(netlist):
-    text = Path(netlist).read_text(errors="replace")
-    return re.search(r"^\s*\.subckt\s+delay_pair\b", text, re.I | re.M) is not None
+    return defines(netlist, "delay_pair")
+
+
+def missing_blocks(netlist):
+    """Schematic files of the pair and its loads that the cell netlist lacks.
+    The pair's own configuration lists the pair alone, so its loads come from
+    their schematics."""
+    includes = [] if defines_pair(netlist) else ["spice/delay_pair.sp"]
+    return includes + [f"spice/{block}.sp" for block in LOADS if not defines(netlist, block)]
 
 
 # -----------------------------------------------------------------------------
@@ -236,7 +257,7 @@ def measured_index(inputs, source):
     return index
 
 
-def line_delays(time, clock, phase, level, slots, estimate, offset):
+def line_delays(time, clock, phase, level, slots, estimate, offset, max_step=MAX_STEP):
     """Delay from the line input to the phase output on each slot's measured
     edge, with the time that edge reached the output. The first measured edge
     is paired with the output edge nearest its estimate, because the line may
@@ -249,7 +270,7 @@ def line_delays(time, clock, phase, level, slots, estimate, offset):
         raise SimulationError(f"code {slots[0].code}: {len(near)} phase edges near the first measured edge")
     shift = int(near[0]) - first
     settling = (outputs[near[0]] - inputs[first]) - (outputs[near[0] - 1] - inputs[first - 1])
-    if abs(settling) > STARTUP_TOLERANCE:
+    if abs(settling) > startup_tolerance(max_step):
         raise SimulationError(f"code {slots[0].code}: the line is still settling from its operating point "
                               f"({settling * 1e12:+.2f} ps in the last period)")
     delays, arrivals = [], []
@@ -305,59 +326,86 @@ def pair_figures(codes, delays_i, delays_q):
 # Runs
 # -----------------------------------------------------------------------------
 
-def pilot_body(vdd, include_pair):
-    """Codes 0 and 511 with a fixed change, wide enough for the slowest line."""
-    first = START + PILOT_EDGES[0] * PERIOD
-    slots = [Slot(0, None, first),
-             Slot(LAST_CODE, first + PILOT_CHANGE, START + PILOT_EDGES[1] * PERIOD)]
+def pilot_body(vdd, includes, turns, max_step=MAX_STEP):
+    """Codes 0 and 511 held on the two lines, wide enough for the slowest line."""
+    edge = START + PILOT_EDGE * PERIOD
+    slots_i, slots_q = [Slot(0, None, edge)], [Slot(LAST_CODE, None, edge)]
     wide = Estimate(buffer=0.5 * PERIOD, low=PERIOD, high=2 * PERIOD)
-    return deck_body(slots, wide, vdd, include_pair), slots
+    body = deck_body(slots_i, wide, vdd, includes, max_step, slots_q,
+                     saved=SAVED + tuple(f"v({net})" for net in turns))
+    return body, slots_i[0]
 
 
-def pilot(corner, include_pair):
-    body, slots = pilot_body(corner.vdd, include_pair)
+def next_edges(starts, ends):
+    """For each start, the first end after it, or nan."""
+    index = np.searchsorted(ends, starts, side="right")
+    found = index < len(ends)
+    result = np.full(len(starts), np.nan)
+    result[found] = ends[index[found]]
+    return result
+
+
+def pilot_delay(time, level, source, turn, phase, edge, name):
+    """Delay of a held code on the line input edge that follows a source
+    crossing, through the turn, with the edge before it as a check."""
+    inputs = crossing_times(time, source, level, "rising")
+    index = measured_index(inputs, edge)
+    if index < 1:
+        raise SimulationError(f"pilot: no line input edge before that of {name}")
+    starts = inputs[index - 1:index + 1]
+    middles = next_edges(starts, crossing_times(time, turn, level, "rising"))
+    ends = next_edges(middles, crossing_times(time, phase, level, "rising"))
+    if np.any(np.isnan(ends)):
+        raise SimulationError(f"pilot: the run ended before the phase edge of {name}")
+    if np.any(middles - starts >= PERIOD) or np.any(ends - middles >= PERIOD):
+        raise SimulationError(f"pilot: a segment of {name} takes a period or more")
+    delays = ends - starts
+    if abs(delays[1] - delays[0]) > PILOT_SETTLED:
+        raise SimulationError(f"pilot: {name} has not settled ({(delays[1] - delays[0]) * 1e12:+.1f} ps "
+                              "between its last two edges)")
+    return delays[1], starts[1]
+
+
+def pilot(corner, includes, max_step):
+    turns = {line: pair_net(corner.netlist, net) for line, net in TURNS.items()}
+    body, slot = pilot_body(corner.vdd, includes, turns.values(), max_step)
     folder, _ = run_deck(corner, "pilot", body, title="delay pair pilot, codes 0 and 511")
     plot = last_plot(folder / "delaypair.raw")
-    inputs, outputs = rising_edges(plot["time"], plot["v(in_i)"], plot["v(ph0)"], corner.vdd / 2)
-    low_edge, high_edge = (measured_index(inputs, slot.edge) for slot in slots)
-    low_out = outputs[(outputs > inputs[low_edge]) & (outputs < inputs[low_edge] + PERIOD)]
-    if len(low_out) != 1 or low_out[0] > slots[1].change - CLEARANCE:
-        raise SimulationError("pilot: code 0 is slower than the pilot allows")
-    shift = int(np.searchsorted(outputs, low_out[0])) - low_edge
-    if high_edge + shift >= len(outputs):
-        raise SimulationError("pilot: the run ended before the phase edge of code 511")
-    low = low_out[0] - inputs[low_edge]
-    high = outputs[high_edge + shift] - inputs[high_edge]
-    if not 0 < low < high:
-        raise SimulationError("pilot: code 511 is not slower than code 0")
-    return Estimate(buffer=inputs[low_edge] - slots[0].edge, low=low, high=high)
+    time, level = checked_time(plot["time"]), corner.vdd / 2
+    low, launch = pilot_delay(time, level, plot["v(in_i)"], plot[f"v({turns['i']})"], plot["v(ph0)"],
+                              slot.edge, "code 0")
+    high, _ = pilot_delay(time, level, plot["v(in_q)"], plot[f"v({turns['q']})"], plot["v(ph1)"],
+                          slot.edge + PERIOD / 4, "code 511")
+    if not 0 < low < min(high, PERIOD - CLEARANCE):
+        raise SimulationError(f"pilot: code 0 takes {low * 1e12:.0f} ps and code 511 {high * 1e12:.0f} ps")
+    return Estimate(buffer=launch - slot.edge, low=low, high=high)
 
 
 def code_ranges(codes, decks):
     return [list(part) for part in np.array_split(np.asarray(codes), decks) if len(part)]
 
 
-def run_range(corner, index, codes, estimate, include_pair):
+def run_range(corner, index, codes, estimate, includes, max_step):
     slots = schedule(codes, estimate)
-    body = deck_body(slots, estimate, corner.vdd, include_pair)
+    body = deck_body(slots, estimate, corner.vdd, includes, max_step)
     folder, log = run_deck(corner, f"codes{index}", body,
                            title=f"delay pair, codes {codes[0]} to {codes[-1]}")
     plot = last_plot(folder / "delaypair.raw")
     result = {"steps": step_statistics(log)}
     for line, clock, phase, offset in (("i", "v(in_i)", "v(ph0)", 0.0), ("q", "v(in_q)", "v(ph1)", PERIOD / 4)):
         delays, arrivals = line_delays(plot["time"], plot[clock], plot[phase], corner.vdd / 2,
-                                       slots, estimate, offset)
+                                       slots, estimate, offset, max_step)
         check_clearance(slots, arrivals, offset)
         result[line] = delays
     return result
 
 
-def sweep(corner, estimate, include_pair, codes=range(CODES), decks=DECKS, jobs=1):
+def sweep(corner, estimate, includes, max_step, codes=range(CODES), decks=DECKS, jobs=1):
     codes = checked_codes(codes)
     parts = code_ranges(codes, decks)
     pool = ThreadPoolExecutor(max_workers=max(1, jobs))
     try:
-        futures = [pool.submit(run_range, corner, index, part, estimate, include_pair)
+        futures = [pool.submit(run_range, corner, index, part, estimate, includes, max_step)
                    for index, part in enumerate(parts)]
         results = [future.result() for future in futures]
     finally:
@@ -380,6 +428,19 @@ def step_statistics(text):
     return figures
 
 
+def carry_codes():
+    """Codes either side of every binary carry, where a line whose large bits
+    weigh less than the small ones together first loses delay."""
+    return sorted({0, LAST_CODE} | {code for bit in range(1, CODE_BITS) for code in (2**bit - 1, 2**bit)})
+
+
+def carry_steps(codes, delays):
+    """Step at each carry 2^k - 1 -> 2^k, by line."""
+    place = {code: index for index, code in enumerate(codes)}
+    return {line: {2**bit: float(delays[line][place[2**bit]] - delays[line][place[2**bit - 1]])
+                   for bit in range(1, CODE_BITS)} for line in ("i", "q")}
+
+
 def write_table(path, codes, delays):
     lines = ["# written by python -m wadiq.delaypair",
              "# code  delay_i_ps  delay_q_ps"]
@@ -392,20 +453,52 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="delay of both delay lines at every code")
     parser.add_argument("--decks", type=int, default=DECKS, help="decks the codes are split over")
     parser.add_argument("--jobs", type=int, default=1, help="decks run at once")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                        help="largest time step of the transient")
+    parser.add_argument("--carries", action="store_true",
+                        help="only the codes either side of each binary carry, in one deck")
+    parser.add_argument("--span", type=int, nargs=2, metavar=("FIRST", "LAST"),
+                        help="only consecutive codes FIRST to LAST, in one deck, printing their steps")
     options = parser.parse_args(arguments)
 
     corner = corner_from_environment()
-    include_pair = not defines_pair(corner.netlist)
+    includes = missing_blocks(corner.netlist)
+    max_step = options.max_step_ps * 1e-12
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    estimate = pilot(corner, include_pair)
-    delays, steps = sweep(corner, estimate, include_pair, decks=options.decks, jobs=options.jobs)
+    estimate = pilot(corner, includes, max_step)
+    print(f"pilot: buffer {estimate.buffer * 1e12:.1f} ps, code 0 {estimate.low * 1e12:.1f} ps, "
+          f"code 511 {estimate.high * 1e12:.1f} ps")
+    if options.span:
+        codes = list(range(options.span[0], options.span[1] + 1))
+        delays, _ = sweep(corner, estimate, includes, max_step, codes=codes, decks=1)
+        write_table(corner.folder / "delays.txt", codes, delays)
+        for line in ("i", "q"):
+            steps = np.diff(delays[line]) * 1e12
+            print(f"line {line.upper()} codes {codes[0]} to {codes[-1]}: steps {steps.min():.2f} to "
+                  f"{steps.max():.2f} ps, median {np.median(steps):.2f} ps, {np.count_nonzero(steps <= 0)} without "
+                  "added delay")
+        skew = (delays["q"] - delays["i"]) * 1e12
+        print(f"span_iq_skew_max_ps = {np.abs(skew).max():.4f}")
+        return 0
+    if options.carries:
+        codes = carry_codes()
+        delays, _ = sweep(corner, estimate, includes, max_step, codes=codes, decks=1)
+        write_table(corner.folder / "delays.txt", codes, delays)
+        for line, steps in carry_steps(codes, delays).items():
+            print(f"line {line.upper()} carries: " + ", ".join(f"{code - 1}->{code} {step * 1e12:+.2f} ps"
+                                                              for code, step in steps.items()))
+        worst = min(step for steps in carry_steps(codes, delays).values() for step in steps.values())
+        print(f"carry_step_min_ps = {worst * 1e12:.4f}")
+        return 0
+    delays, steps = sweep(corner, estimate, includes, max_step, decks=options.decks, jobs=options.jobs)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
     codes = list(range(CODES))
     figures = pair_figures(codes, delays["i"], delays["q"])
     write_table(corner.folder / "delays.txt", codes, delays)
-    print(f"ngspice CPU time {cpu:.0f} s over {options.decks} decks and the pilot")
+    print(f"ngspice CPU time {cpu:.0f} s over {options.decks} decks and the pilot, "
+          f"time step at most {options.max_step_ps:g} ps")
     for index, counts in enumerate(steps):
         if counts:
             print(f"deck {index}: {counts['points']} time points, {counts['rejected']} rejected, "

@@ -29,8 +29,12 @@ One data lane is shown. Blocks marked (port) are shared by the 16 lanes.
 ```
 
 Each leaf block is one hand-written SPICE subcircuit under `spice/`. The
-higher levels `lane_tx`, `lane_rx`, `clock_rx` and `delay_pair` only connect
-leaves. The channel (`benches/channel.sp`) is a testbench model, not IP.
+higher levels `lane_tx`, `lane_rx` and `clock_rx` only connect leaves. The
+delay pair (both delay lines and the phase buffer) is drawn by
+`layout/delay_pair.py`, so sign-off lists it as one leaf. Its drawn and
+extracted block is signed off in `signoff/delay_pair.toml`, while the lane
+still simulates its schematic with estimated wire loads (section 2.6). The
+channel (`benches/channel.sp`) is a testbench model, not IP.
 
 The port logic (`rtl/`, top `wadiq_port`, described in `doc/logic.rst`) runs
 on clk320 with an 80 MHz word strobe. It serialises and deserialises 32-bit
@@ -181,12 +185,82 @@ The lane bench meets its 20-minute budget at every corner. The delay-pair
 sweep costs about seven times its 5-minute budget (design note 6.8), so its
 three rows stay pending.
 
+### 2.6 Layout of the delay pair
+
+The delay pair is drawn by `layout/delay_pair.py` with the kit's PCells
+(`make layout`). Line I is drawn up from the bottom vss strap and line Q is
+its mirror image about the shared vdd strap, so both edges of the cell are
+vss and the pairs of the 16 lanes can be stacked on shared straps. Every
+port is labelled on metal in the top cell. The cell is 423.31 um by
+19.00 um (8043 um2).
+
+![Layout of the delay pair, whole cell and input end](doc/plots/delay_pair_layout.png)
+
+The checks below run in every CI run. `signoff run signoff/delay_pair.toml`
+runs the kit's KLayout DRC deck and Magic and Netgen's LVS, and
+`make klayout_lvs` runs the kit's KLayout LVS deck.
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout deck | 0 errors (density rules not run on the bare cell) |
+| LVS, Magic and Netgen | 358 devices and 26 ports match, after parallel fingers are merged |
+| LVS, kit KLayout deck | netlists match |
+| Extraction, capacitance only | 3104 fF of wiring in all |
+| Planted fault `fault_layout`, one contact dropped | caught by both LVS runs |
+
+Capacitance alone is extracted, by Magic through `signoff extract`. Magic
+writes each finger as a device, 4336 in all, and `make extracted` merges
+parallel fingers into 358 devices with the same junctions and capacitors
+(design note 9.10). The table below compares the wire loads that the
+schematic estimates (`spice/delay_pair_wires.sp`) with the extracted
+capacitance of each net class, every capacitor counted on both its nets
+(`python -m wadiq.wiring`).
+
+| Net class | Nets | Estimated (fF) | Extracted (fF) |
+|---|---|---|---|
+| Loaded nodes a1 to b4 | 16 | 4 | 15.60 to 15.83 |
+| Line inverter nodes | 14 | 1 | 1.08 to 1.30 |
+| Line outputs | 2 | 2 | 1.07 |
+| Phase buffer nodes | 8 | 2 | 1.25 to 3.90 |
+| Load cells, per cell | 124 | none | 0.51 to 0.63 |
+| Phase outputs | 4 | none | 0.95 to 0.97 |
+| Code inputs | 18 | none | 114 to 288 |
+
+The loaded nodes carry four times the estimate, mostly from the source and
+drain of the 0.15 um switch fingers (design note 9.9). The delay pair's own
+figures follow, schematic against extracted. The schematic figures come from
+`make delaypair` on the circuits of commit 351d115, the extracted ones at
+typical and fast from `make delaypair_extracted` on this layout, both with a
+10 ps time step.
+
+| Figure | Source | typical | slow | fast |
+|---|---|---|---|---|
+| Range (UI) | schematic | 2.832 | 3.462 | 2.435 |
+| Range (UI) | extracted | 3.048 | see 2.5 | 2.584 |
+| Largest step (ps) | schematic | 2.71 | 3.24 | 2.54 |
+| Largest step (ps) | extracted | 7.38 | see 2.5 | 5.77 |
+| Steps that add no delay | schematic | 0 | 0 | 0 |
+| Steps that add no delay | extracted | 2 | see 2.5 | 2 |
+| I/Q skew at equal codes, largest (ps) | schematic | 0.22 | 0.15 | 0.39 |
+| I/Q skew at equal codes, largest (ps) | extracted | 1.09 | see 2.5 | 0.89 |
+
+The extracted lines are not monotonic: the step from code 255 to 256 loses
+about 1 ps, because the large load groups weigh about 4 % more a cell than
+the small ones (design note 9.6). A layout of identical cells mended that at
+typical, but at slow the full code no longer passed the clock (design note
+9.7), so this layout stays. The lane of `signoff/wadiq.toml` still
+simulates the schematic delay pair: on the extracted pair it met the eye at
+slow (0 errors in 523 bits, 383.6 mV by 0.9788 UI), but two cases of the
+logic bench fail on the extracted pair's model tables (`eye_extracted` in
+`signoff/pending`).
+
 ## 3. Set-up and use
 
 The project needs these tools on the machine: ngspice 45, the IHP SG13G2 PDK
 under `$PDK_ROOT`, Icarus Verilog 13, Verilator 5, Yosys with its built-in
-`read_slang`, Python 3.11 with `venv`, GNU make, and `signoff`, the project's
-sign-off command. Only a run whose last line reads SIGNOFF PASS is signed
+`read_slang`, KLayout 0.30 with its Python module, Magic 8.3 and Netgen 1.5
+(which `signoff` calls for the layout), Python 3.11 with `venv`, GNU make,
+and `signoff`, the project's sign-off command. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and
 cocotb 2.1) come from the package registry into `build/venv`.
@@ -196,7 +270,7 @@ runs `make check` and prints the CPU time of the run and the pending list.
 
 | Command | What it does |
 |---|---|
-| `make check` | Tests, lint of the logic, then `signoff run` on every configuration in `signoff/`. This is the test command of CI. |
+| `make check` | Tests, lint of the logic, the delay pair's layout, KLayout LVS and extraction, then `signoff run` on every configuration in `signoff/`. This is the test command of CI. |
 | `make test` | Python tests (model, measurement code, benches' helpers) and the channel check. |
 | `make lint` | Checks that the microcode package is current, then Verilator `--lint-only -Wall` and Yosys `read_slang` with no latches. |
 | `make lane CORNER=...` | The transistor lane at one corner, with its characterisation and training. |
@@ -205,6 +279,12 @@ runs `make check` and prints the CPU time of the run and the pending list.
 | `make ref_dac` | ref_dac's DNL over 30 mismatch samples at the three corners. |
 | `make crossed` | Every block's bench at the crossed corners of `benches/crossed.toml` and the split-supply lane segments, about 50 CPU minutes. The runs of `doc/crossed_corners.rst` were made with the same commands one at a time; the target as a whole has not been run. |
 | `make channel` | Channel figures and plots. |
+| `make layout` | Draws the delay pair into `build/layout/delay_pair.gds` (KLayout with the kit's PCells). |
+| `make klayout_lvs` | The kit's KLayout LVS deck on the drawn delay pair. It fails unless the netlists match, and `make check` runs it. |
+| `make extracted` | Magic's capacitance extraction of the delay pair through `signoff extract`, with parallel fingers merged into the netlist that the benches simulate. |
+| `make layout_plot` | The layout plot of section 2.6. |
+| `make estimated` | The schematic delay pair with its estimated wire loads, for the development configurations. |
+| `make delaypair_extracted` | The 10 ps sweep of `make delaypair` on the extracted delay pair. |
 
 `python -m wadiq.train --plots` trains the logic on the typical table and
 writes the training-trace plot.
@@ -214,6 +294,7 @@ writes the training-trace plot.
 | Path | Contents |
 |---|---|
 | `spice/` | Leaf blocks and the higher levels |
+| `layout/` | Layout script of the delay pair and the configuration of its unmerged extraction |
 | `rtl/` | Port logic in SystemVerilog and the generator of its microcode |
 | `model/` | Python model of every block and of the channel, and its parameter tables |
 | `benches/` | Block testbenches, the logic bench, the development configurations and the channel |
