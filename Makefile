@@ -10,7 +10,7 @@ CORNER      ?= tt_1p20V_25C
 CORNERS     := tt_1p20V_25C,ss_1p14V_125C,ff_1p26V_m40C
 PACKAGES    := numpy scipy matplotlib pytest cocotb==2.1.0
 
-.PHONY: setup test channel lane lint ref_dac estimated delaypair delaypair_extracted signoff check plots clean
+.PHONY: setup test channel lane lint ref_dac delaypair delaypair_extracted signoff check plots clean
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -48,15 +48,10 @@ lint:
 ref_dac: setup
 	signoff sim $(CONFIG) ref_dac_dnl --corner $(CORNERS) --out build/signoff/ref_dac
 
-# The schematic view of the delay pair takes its estimated wire loads from
-# a file of their own, which the drawn block's LVS must not see.
-estimated:
-	python3 -m wadiq.wires
-
-# The delay-pair sweep at a 10 ps step costs 36 to 40 CPU minutes a corner,
+# The delay-pair sweep at a 10 ps step costs 36 to 50 CPU minutes a corner,
 # so it runs outside CI (two ngspice runs at a time for each corner), on the
-# schematic with estimated wires and on the extracted layout.
-delaypair: setup estimated
+# schematic and on the extracted layout.
+delaypair: setup
 	signoff sim benches/delay.toml delaypair --corner $(CORNERS) --out build/signoff/delaypair -j 1
 
 delaypair_extracted: setup extracted
@@ -75,7 +70,7 @@ signoff: setup
 	    signoff run $$config || exit 1; \
 	done
 
-check: test lint klayout_lvs extracted estimated signoff
+check: test lint klayout_lvs extracted signoff
 
 clean:
 	rm -rf build
@@ -93,7 +88,7 @@ TABLES        := $(TABLE_CORNERS:%=model/tables/%.json)
 
 tables: $(TABLES)
 
-$(TABLES): model/tables/%.json: setup estimated
+$(TABLES): model/tables/%.json: setup
 	signoff sim benches/model.toml characterise --corner $* --out build/tables/$* -j 1
 	mkdir -p model/tables
 	cp build/tables/$*/spec/characterise/$*/table.json $@
@@ -113,7 +108,7 @@ CROSSED_OUT    := build/crossed
 
 crossed: crossed_blocks crossed_lanes
 
-crossed_blocks: setup estimated
+crossed_blocks: setup
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) retimer --corner ss_1p14V_m40C --samples 0 \
 	    -D options=rshunt=1e12 --out $(CROSSED_OUT)/ss_cold -j 2
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) retimer --corner ff_1p14V_125C --samples 0 \
@@ -122,7 +117,7 @@ crossed_blocks: setup estimated
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) --corner tt_rcwcs_1p20V_25C --samples 0 --out $(CROSSED_OUT)/rcwcs -j 2
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) --corner tt_rcbcs_1p20V_25C --samples 0 --out $(CROSSED_OUT)/rcbcs -j 2
 
-crossed_lanes: setup estimated
+crossed_lanes: setup
 	signoff sim $(CROSSED) crossed_lane --corner tt_tx1p14V_rx1p26V_25C --out $(CROSSED_OUT)/split_low_high -j 1
 	signoff sim $(CROSSED) crossed_lane crossed_lane_receive --corner tt_tx1p26V_rx1p14V_25C \
 	    --out $(CROSSED_OUT)/split_high_low -j 2
@@ -137,15 +132,15 @@ crossed_lanes: setup estimated
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_GDS   := build/layout/delay_pair.gds
 LAYOUT_LVS   := build/layout/klayout_lvs
-LAYOUT_SPICE := spice/delay_pair.sp spice/delay_line.sp spice/phase_buffer.sp
+LAYOUT_SPICE := build/spice/delay_pair_lvs.sp
 LAYOUT_MERGED := build/layout/delay_pair_merged.spice
 
-.PHONY: layout klayout_lvs extracted layout_plot
+.PHONY: layout lvs_netlist klayout_lvs extracted layout_plot
 
 layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd out=$(LAYOUT_GDS) -r layout/delay_pair.py
 
-klayout_lvs: layout
+klayout_lvs: layout lvs_netlist
 	rm -rf $(LAYOUT_LVS)
 	mkdir -p $(LAYOUT_LVS)
 	cat $(LAYOUT_SPICE) | sed -E -e 's/[[:space:]]\$$.*//' \
@@ -155,9 +150,14 @@ klayout_lvs: layout
 	grep -q "Congratulations! Netlists match." $(LAYOUT_LVS)/run/delay_pair.log
 	@echo "klayout_lvs: netlists match ($(LAYOUT_LVS)/run/delay_pair.log)"
 
+# The schematic files carry estimated wire loads, which the drawn block has
+# as extracted wiring instead, so LVS compares against a copy without them.
+lvs_netlist:
+	python3 -m wadiq.wires
+
 # Magic keeps every finger as a device, ten times the schematic's count, so
 # the netlist that the benches simulate has parallel fingers merged.
-extracted: layout
+extracted: layout lvs_netlist
 	signoff extract layout/extract.toml delay_pair
 	python3 -m wadiq.fingers build/extracted/delay_pair.spice $(LAYOUT_MERGED)
 

@@ -19,10 +19,9 @@ rsrc   src    in 50
 * Buffer and load
 * -----------------------------------------------------------------------------
 xbuf   in     out vddbuf 0 clock_buffer
-xpair  out    qin ph0 ph1 ph2 ph3 code code code code code code code code code
-+      code code code code code code code code code vdd 0 delay_pair
+xline  out    line_out code code code code code code code code code vdd 0 delay_line
 rcode  code   0   10k                    $ code 0
-rqin   qin    0   1k                     $ Q line idle
+cline  line_out 0 5f                     $ phase_buffer input
 xother out    vdd 0 delay_line_load m=15 $ the other 15 lanes
 xdiv   out    rxclk320 vdd 0 clock_divider
 cport  rxclk320 0 55f                    $ rxclk320 pins of 16 lanes (3 fF) and the logic

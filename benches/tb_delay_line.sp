@@ -1,6 +1,6 @@
-delay pair I line, range and input load
+delay line edges, range and power
 * =============================================================================
-* tb_delay_line.sp  I line of the delay pair at three codes
+* tb_delay_line.sp  delay line edges, range and power at three codes
 * =============================================================================
 
 .param code = 0
@@ -15,7 +15,7 @@ delay pair I line, range and input load
 .param bit8 = {floor(code/256) - 2*floor(code/512)}
 
 vdd      vdd    0      {vdd}
-vpair    vpair  0      {vdd}
+vline    vline  0      {vdd}
 
 * -----------------------------------------------------------------------------
 * Clock I through clock_buffer, with the other 15 lanes on its wire
@@ -27,16 +27,11 @@ xother   in     vdd    0      delay_line_load m=15
 vsensein in     inline 0
 
 * -----------------------------------------------------------------------------
-* I line of the delay pair on its own supply, the Q line held at code 0
+* Line on its own supply, loaded by the phase buffer
 * -----------------------------------------------------------------------------
-rqin     qin    0      1k
-xpair    inline qin ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8
-+        cq cq cq cq cq cq cq cq cq vpair 0 delay_pair
-rcq      cq     0      1k
-
-* -----------------------------------------------------------------------------
-* Phase loads: a sampler's clock input and the retimer's, about 35 fF
-* -----------------------------------------------------------------------------
+xline    inline out    c0 c1 c2 c3 c4 c5 c6 c7 c8 vline 0 delay_line
+vsenseph out    phin   0
+xphases  phin   0      ph0    ph1    ph2    ph3    vdd 0 phase_buffer
 cload0   ph0    0      35f
 cload2   ph2    0      35f
 
@@ -81,18 +76,25 @@ foreach value 0 255 511
   meas tran fall_in when v(in)=$&vh fall=4
   let rise_from = rise_in + first
   let fall_from = fall_in + first
-  meas tran rise_out when v(ph0)=$&vh rise=1 td=$&rise_from
-  meas tran fall_out when v(ph2)=$&vh rise=1 td=$&fall_from
-  meas tran supply avg i(vpair) from=6.25n to=10.9375n
+  meas tran rise_out when v(out)=$&vh rise=1 td=$&rise_from
+  meas tran fall_out when v(out)=$&vh fall=1 td=$&fall_from
+  meas tran phase0 when v(ph0)=$&vh rise=1 td=$&rise_from
+  meas tran phase2 when v(ph2)=$&vh rise=1 td=$&fall_from
+  meas tran supply avg i(vline) from=6.25n to=10.9375n
   let rise_ps = (rise_out - rise_in)*1e12
   let fall_ps = (fall_out - fall_in)*1e12
-  let pair_mw = -supply*v(vdd)[0]*1e3
+  let skew_ps = (phase2 - fall_in)*1e12 - (phase0 - rise_in)*1e12
+  let line_mw = -supply*v(vdd)[0]*1e3
   let in_from  = fall_in - 300p
   let in_to    = fall_in + 450p
+  let ph_from  = fall_out - 300p
+  let ph_to    = fall_out + 450p
   meas tran charge_in integ i(vsensein) from=$&in_from to=$&in_to
+  meas tran charge_ph integ i(vsenseph) from=$&ph_from to=$&ph_to
   let cin_line_ff  = abs(charge_in)/v(vdd)[0]*1e15
+  let cin_phase_ff = abs(charge_ph)/v(vdd)[0]*1e15
   echo code $value
-  print rise_ps fall_ps pair_mw cin_line_ff
+  print rise_ps fall_ps skew_ps line_mw cin_line_ff cin_phase_ff
   if $value = 0
     let first = rise_out - rise_in
     let rise_code0 = rise_ps

@@ -1,13 +1,13 @@
 phase buffer skew
 * =============================================================================
-* tb_phase_buffer.sp  skew between the delay pair's four phases
+* tb_phase_buffer.sp  skew between the four phases
 * =============================================================================
 
 vdd      vdd    0      {vdd}
-vpair    vpair  0      {vdd}
+vphases  vphase 0      {vdd}
 
 * -----------------------------------------------------------------------------
-* I and Q, 90 degrees apart, through two inverters each
+* I and Q, 90 degrees apart, through a delay-line output stage
 * -----------------------------------------------------------------------------
 vi       srci   0      pulse(0 {vdd} 200p 40p 40p 741.25p 1562.5p)
 vq       srcq   0      pulse(0 {vdd} 590.625p 40p 40p 741.25p 1562.5p)
@@ -17,17 +17,15 @@ xgip     bi     gi     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 xgin     bi     gi     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
 xgqp     bq     gq     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1
 xgqn     bq     gq     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
-xdip     in_i   bi     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1
-xdin     in_i   bi     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
-xdqp     in_q   bq     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1
-xdqn     in_q   bq     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
+xdip     i      bi     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1
+xdin     i      bi     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
+xdqp     q      bq     vdd    vdd  sg13_lv_pmos w=2u l=0.13u ng=1
+xdqn     q      bq     0      0    sg13_lv_nmos w=1u l=0.13u ng=1
 
 * -----------------------------------------------------------------------------
-* Device under test, both lines at code 0
+* Device under test
 * -----------------------------------------------------------------------------
-* The skew is taken from each line's output, inside the pair.
-xdut     in_i in_q ph0 ph1 ph2 ph3 c c c c c c c c c c c c c c c c c c vpair 0 delay_pair
-rcode    c      0      1k
+xdut     i q ph0 ph1 ph2 ph3 vphase 0 phase_buffer
 
 * -----------------------------------------------------------------------------
 * Loads: a sampler, 10 fF of retimer input and 50 um of wire on each phase
@@ -52,10 +50,10 @@ cw3      ph3    0      10f
 .control
 run
 let vh = v(vdd)[0]/2
-meas tran ti_r  when v(xdut.out_i)=$&vh rise=3
-meas tran ti_f  when v(xdut.out_i)=$&vh fall=3
-meas tran tq_r  when v(xdut.out_q)=$&vh rise=3
-meas tran tq_f  when v(xdut.out_q)=$&vh fall=3
+meas tran ti_r  when v(i)=$&vh rise=3
+meas tran ti_f  when v(i)=$&vh fall=3
+meas tran tq_r  when v(q)=$&vh rise=3
+meas tran tq_f  when v(q)=$&vh fall=3
 meas tran t0 when v(ph0)=$&vh td=$&ti_r rise=1
 meas tran t2 when v(ph2)=$&vh td=$&ti_f rise=1
 meas tran t1 when v(ph1)=$&vh td=$&tq_r rise=1
@@ -70,8 +68,8 @@ let skew_02_ps = delay_ph2_ps - delay_ph0_ps
 let skew_13_ps = delay_ph3_ps - delay_ph1_ps
 let skew_01_ps = delay_ph1_ps - delay_ph0_ps
 let edge_ph0_ps = (f0 - e0)*1e12
-meas tran iavg avg i(vpair) from=3.125n to=6.25n
-let pair_mw = -iavg*v(vdd)[0]*1e3
-print delay_ph0_ps delay_ph2_ps skew_02_ps skew_13_ps skew_01_ps edge_ph0_ps pair_mw
+meas tran iavg avg i(vphases) from=3.125n to=6.25n
+let power_mw = -iavg*v(vdd)[0]*1e3
+print delay_ph0_ps delay_ph2_ps skew_02_ps skew_13_ps skew_01_ps edge_ph0_ps power_mw
 .endc
 .end

@@ -477,15 +477,21 @@ says otherwise.
    swallows its first few pulses too, so the pilot measures late, on the
    ninth edge, and checks that its last two edges agree within 5 ps.
 
-9.13 Characterisation of the full code at slow
-   With the extracted pair at slow the characterisation stopped: the change
-   to code 511 swallowed the next pulse, and the edge two periods later
-   reached ph0 after the deck's 3 ns tail. Edges were paired by count, so
-   a swallowed pulse would otherwise have shifted every later pair by a
-   period. Each measured edge is now followed node by node (a1, a3, turn,
-   b2, b4, then the phase output), each hop shorter than a period, the
-   full code is measured on the second edge after its change, because its
-   code lines settle in about 1 ns, and the tail is 4 ns.
+9.13 The extracted pair in the lane
+   The lane at slow on the extracted pair met the eye (0 errors in 523
+   bits, 383.6 mV by 0.9788 UI), but three things keep the pair out of the
+   lane's configuration. The characterisation pairs edges by count, and on
+   the extracted pair at slow the change to code 511 swallowed a pulse and
+   stopped it; following each edge node by node (a1, a3, turn, b2, b4, then
+   the phase output) with a 4 ns tail mended that on a trial. On tables of
+   the extracted pair the logic bench's drift ramp lost 3 user words on one
+   lane at its one-UI jump. And the tracking checks sit near their limits:
+   measuring the full code one edge later moved its knot at slow by 3.6 ps
+   and the model's tracking skew there from 18.5 to 22.9 ps against 20,
+   and a change of 0.4 % in the sampler's aperture, from the order of the
+   cells in the netlist, failed two lanes of the drift ramp's Q check. At
+   slow process and -40 C a deck of the whole pair also needs the 1 pS
+   shunt of the crossed-corner decks for its operating point.
 
 9.14 Coupling between code lines
    Neighbouring code lines couple about 93 fF a pair over the cell's length,

@@ -335,20 +335,10 @@ def test_delay_codes_change_between_edges():
 
 def test_window_delays_reject_a_code_that_arrives_with_an_edge_in_flight():
     launches = ch.rising_launch(np.arange(10)) + ch.BUFFER_TYPICAL
-    delays = ch.window_delays("i", launches, [launches + 0.9e-9, launches + 1.0e-9], "delay_line")
+    delays = ch.window_delays("i", launches, launches + 0.9e-9, launches + 1.0e-9, "delay_line")
     assert np.allclose(delays, 1.0e-9)
     with pytest.raises(SimulationError, match="delay_line"):
-        ch.window_delays("i", launches, [launches + 1.5e-9, launches + 1.6e-9], "delay_line")
-
-
-def test_followed_edges_survive_a_swallowed_pulse():
-    launches = ch.rising_launch(np.arange(6))
-    middle = launches + 1.2e-9
-    end = middle + 1.2e-9
-    # the pulse launched third is lost on the way to the end
-    reached = ch.followed(launches, [np.delete(middle, 2), np.delete(end, 2)], "delay_line")
-    assert np.isnan(reached[1][2])
-    assert np.allclose(np.delete(reached[1] - launches, 2), 2.4e-9)
+        ch.window_delays("i", launches, launches + 1.5e-9, launches + 1.6e-9, "delay_line")
 
 
 def test_sampler_pattern_is_a_valid_source():

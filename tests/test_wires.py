@@ -1,42 +1,25 @@
 # =============================================================================
-# test_wires.py  estimated wire loads of the schematic delay pair
+# test_wires.py  LVS reference of the drawn delay pair
 # =============================================================================
 
-import pytest
-
 from wadiq import wires
-from wadiq.delaypair import missing_blocks
-from wadiq.spice import pair_net
-
-RULE = "* " + "-" * 77
+from wadiq.delaypair import missing_blocks, pair_net
 
 
-def test_groups_go_before_their_ends():
-    schematic = [".subckt line a b\nm1 a b 0 0 n\n.ends line\n", ".subckt buffer c\n.ends\n"]
-    text = "\n".join(["* title", "", RULE, "* line", RULE, "cwa a 0 4f", "", RULE, "* buffer", RULE,
-                      "cwc c 0 2f"])
-    joined = wires.estimated(schematic, text).splitlines()
-    assert joined.index("cwa a 0 4f") < joined.index(".ends line")
-    assert joined.index("cwa a 0 4f") > joined.index("m1 a b 0 0 n")
-    assert joined.index("cwc c 0 2f") < len(joined) - 1
+def test_capacitors_are_left_out():
+    text = ".subckt line a b vss\nxm1 a b vss vss sg13_lv_nmos w=1u l=0.13u\ncwa a vss 4f $ wire\n.ends line\n"
+    joined = wires.devices_only([text]).splitlines()
+    assert "cwa a vss 4f $ wire" not in joined
+    assert "xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u" in joined and joined[-1] == ".ends line"
 
 
-def test_group_without_subcircuit_fails():
-    text = "\n".join([RULE, "* other", RULE, "cw a 0 1f"])
-    with pytest.raises(ValueError, match="other"):
-        wires.estimated([".subckt line a\n.ends\n"], text)
-
-
-def test_only_capacitors():
-    text = "\n".join([RULE, "* line", RULE, "rw a b 10"])
-    with pytest.raises(ValueError, match="only capacitors"):
-        wires.wire_groups(text)
-
-
-def test_schematic_files_carry_no_wires():
-    for name in wires.SCHEMATIC:
-        lines = (wires.ROOT / name).read_text().splitlines()
-        assert not [line for line in lines if line[:1].lower() == "c"], name
+def test_schematic_keeps_its_wires_and_the_reference_has_none():
+    texts = [(wires.ROOT / name).read_text() for name in wires.SCHEMATIC]
+    assert any(line[:1].lower() == "c" for text in texts for line in text.splitlines())
+    reference = wires.devices_only(texts).splitlines()
+    assert not [line for line in reference if line[:1].lower() == "c"]
+    devices = sum(1 for text in texts for line in text.splitlines() if "sg13_lv_" in line)
+    assert sum(1 for line in reference if "sg13_lv_" in line) == devices
 
 
 def test_pair_nets_and_loads(tmp_path):

@@ -15,8 +15,8 @@ from wadiq.errors import checked_series, checked_time, crossing_times
 from wadiq.pwl import bit_points, pwl_source
 from wadiq.raw import last_plot
 from wadiq.retimer_sweep import SELECT_HIGH, SELECT_LOW
-from wadiq.spice import (SimulationError, bus, code_sources, corner_from_environment, pair_net,
-                         printed_values, run_deck)
+from wadiq.spice import (SimulationError, bus, code_sources, corner_from_environment, printed_values,
+                         run_deck)
 
 # -----------------------------------------------------------------------------
 # Timing of the benches
@@ -54,11 +54,9 @@ HIGHER_LEVELS = ["spice/lane_tx.sp", "spice/lane_rx.sp", "spice/clock_rx.sp", "s
 
 # The decks are written by this module from the files below, and their figures
 # are read back with the same modules, so these are what a table depends on.
-# The delay pair's schematic takes its estimated wire loads from a file of
-# their own, so that file counts too.
 SOURCES = sorted([f"spice/{leaf}.sp" for leaf in LEAVES] + HIGHER_LEVELS +
-                 ["spice/delay_pair_wires.sp", "benches/model.toml", "wadiq/characterise.py", "wadiq/spice.py",
-                  "wadiq/wires.py", "wadiq/raw.py", "wadiq/errors.py", "wadiq/pwl.py", "wadiq/retimer_sweep.py"])
+                 ["benches/model.toml", "wadiq/characterise.py", "wadiq/spice.py", "wadiq/raw.py",
+                  "wadiq/errors.py", "wadiq/pwl.py", "wadiq/retimer_sweep.py"])
 
 
 def fail(block, figure, detail):
@@ -806,7 +804,7 @@ DELAY_START = 0.3e-9
 CODE_LEAD = 100e-12         # code change ahead of the bench edge, about 300 ps ahead of ck
 LINE_MARGIN = 50e-12
 AMP_OHMS = 670              # rx_amp's load resistors, the samplers' source
-DELAY_TAIL = 4.0e-9         # last rising edge to the end, the full code at slow
+DELAY_TAIL = 3.0e-9         # last rising edge to the end, the full code at slow
 
 # Each line's codes as (code, measured rising edge, rising edge before which
 # the code changes). The clocks start high, so the first falling and rising
@@ -817,9 +815,8 @@ DELAY_TAIL = 4.0e-9         # last rising edge to the end, the full code at slow
 # 300 ps before its edge reaches the line, or the edge runs up to 7 ps fast.
 # A single bit's first edge is within 1 ps of later ones at typical and 4 ps
 # at slow, so it is measured at once. The full code turns on many more
-# cells, and its lines settle in about 1 ns, so two edges condition them
-# first.
-LINES = {"i": [(0, 0, 0), (1, 1, 1), (2, 2, 2), (4, 3, 3), (8, 4, 4), (16, 5, 5), (FULL_CODE, 8, 6)],
+# cells, so one edge conditions them first.
+LINES = {"i": [(0, 0, 0), (1, 1, 1), (2, 2, 2), (4, 3, 3), (8, 4, 4), (16, 5, 5), (FULL_CODE, 7, 6)],
          "q": [(0, 0, 0), (32, 1, 1), (64, 3, 3), (128, 5, 5), (256, 7, 7)]}
 LAGS = {"i": 0.0, "q": UI}
 
@@ -835,18 +832,7 @@ def code_steps(line):
             for index, (code, measured, before) in enumerate(LINES[line])]
 
 
-# Nodes that rise with each line's input, from its first loaded node to its
-# last (b4). A code change can swallow a pulse, so the measured edge is
-# followed node by node: each hop takes less than a period at every code,
-# where the whole line takes up to two at slow.
-HOPS = ("a1", "a3", "turn", "b2", "b4")
-
-
-def hop_nets(netlist):
-    return {line: [pair_net(netlist, f"xpair.xline_{line}.{node}") for node in HOPS] for line in ("i", "q")}
-
-
-def delay_body(vdd, output_cm, hops):
+def delay_body(vdd, output_cm):
     lines = [".include spice/delay_pair.sp", "",
              "vsupply vdd 0 {vdd}", "",
              "* forwarded clocks through the port's clock buffers, Q one UI after I"]
@@ -871,73 +857,52 @@ def delay_body(vdd, output_cm, hops):
     lines += code_sources("edge_sel", 0, 1, vdd)
     lines += [f"xretimer q0 q1 q2 q3 ph0 ph1 ph2 ph3 rxclk320 edge_sel0 {bus('byte', 8)} vdd 0 rx_retimer", ""]
     stop = rising_launch(max(LINES["i"][-1][1], LINES["q"][-1][1])) + DELAY_TAIL
-    saved = ["v(ck_i)", "v(ck_q)", "v(rxclk320)"] + [f"v({net})" for nets in hops.values() for net in nets]
+    saved = ["v(ck_i)", "v(ck_q)", "v(rxclk320)", "v(xpair.xline_i.b4)", "v(xpair.xline_q.b4)"]
     saved += [f"v(ph{phase})" for phase in range(4)]
     lines += transient(stop, saved, "delay.raw", options=FLOATING)
     return "\n".join(lines)
 
 
-def followed(launches, stages, block):
-    """Time each launch reaches every stage, each stage's first rising edge
-    after the stage before, or nan where a hop takes a period or more."""
-    times = np.asarray(launches, dtype=float)
-    result = []
-    for stage in stages:
-        stage = np.asarray(stage, dtype=float)
-        index = np.searchsorted(stage, times, side="right")
-        found = index < stage.size
-        arrived = np.full(times.size, np.nan)
-        arrived[found] = stage[index[found]]
-        arrived[arrived - times >= PERIOD] = np.nan
-        result.append(arrived)
-        times = arrived
-    return result
-
-
-def window_delays(line, launches, stages, block):
+def window_delays(line, launches, loaded, arrivals, block):
     """Delay of the measured edge at each of a line's codes, after checking
     that the edge before had passed the last loaded node when the code
-    changed and that the new code had settled when its edge was launched.
-    stages are the rising edges of the hop nodes, the last loaded node
-    last, and then the phase output."""
-    launches = np.asarray(launches, dtype=float)
-    reached = followed(launches, stages, block)
-    loaded, arrivals = reached[-2], reached[-1]
+    changed and that the new code had settled when its edge was launched."""
+    delays = paired_delays(launches, arrivals, block, "delay")
+    through = paired_delays(launches, loaded, block, "delay to the last loaded node")
     result = []
     for index, (code, measured, before) in enumerate(LINES[line]):
-        if measured >= launches.size or np.isnan(arrivals[measured]):
+        if measured >= delays.size:
             fail(block, "delay", f"no edge arrived at code {code}")
         if index:
             change = rising_launch(before, LAGS[line]) - CODE_LEAD
             previous = LINES[line][index - 1][1]
-            passed = loaded[previous]
+            passed = launches[previous] + through[previous]
             if passed + LINE_MARGIN > change:
                 fail(block, "delay", f"code {code} arrives while the edge of the code before is "
                                      f"{(passed - change) * 1e12:.0f} ps short of the last load")
             if launches[before] < change:
                 fail(block, "delay", f"code {code} changes after its first edge")
-        result.append(arrivals[measured] - launches[measured])
+        result.append(delays[measured])
     return np.array(result)
 
 
 def measure_delay(corner, state, ledger):
     small = state["small"]
-    hops = hop_nets(corner.netlist)
-    folder, _ = run(corner, "delay", delay_body(corner.vdd, small["output_cm"], hops),
+    folder, _ = run(corner, "delay", delay_body(corner.vdd, small["output_cm"]),
                     "delay pair with samplers and retimer", ledger)
     plot = last_plot(folder / "delay.raw")
     time = plot["time"]
     half = corner.vdd / 2
     edges = {name: {direction: crossings(time, plot[f"v({name})"], half, direction)
                     for direction in ("rising", "falling")}
-             for name in ["ck_i", "ck_q", "rxclk320"] + hops["i"] + hops["q"]
+             for name in ["ck_i", "ck_q", "rxclk320", "xpair.xline_i.b4", "xpair.xline_q.b4"]
              + [f"ph{phase}" for phase in range(4)]}
 
     # Rising edges through each line
-    line_i = window_delays("i", edges["ck_i"]["rising"],
-                           [edges[net]["rising"] for net in hops["i"]] + [edges["ph0"]["rising"]], "delay_line")
-    line_q = window_delays("q", edges["ck_q"]["rising"],
-                           [edges[net]["rising"] for net in hops["q"]] + [edges["ph1"]["rising"]], "delay_line")
+    line_i = window_delays("i", edges["ck_i"]["rising"], edges["xpair.xline_i.b4"]["rising"],
+                           edges["ph0"]["rising"], "delay_line")
+    line_q = window_delays("q", edges["ck_q"]["rising"], edges["xpair.xline_q.b4"]["rising"],
+                           edges["ph1"]["rising"], "delay_line")
 
     # Falling edges through the inverting paths: the first one, at code 0
     falls_i = paired_delays(edges["ck_i"]["falling"], edges["ph2"]["rising"], "phase_buffer", "ph2")
@@ -1228,10 +1193,9 @@ def drift_body(vdd, low, high, ref, points, stops):
               "xdivider ck_i rxclk320 vdd 0 clock_divider"]
     for bit in range(DELAY_BITS):
         lines.append(f"rcode{bit} {'vdd' if (MID_CODE >> bit) & 1 else '0'} code{bit} 1k")
-    lines += ["rclock_q clock_q 0 1k"]
-    lines += [f"rcode_q{bit} code_q{bit} 0 1k" for bit in range(DELAY_BITS)]
-    lines += [f"xpair ck_i clock_q ph0 ph1 ph2 ph3 {bus('code', DELAY_BITS)} {bus('code_q', DELAY_BITS)} "
-              "vdd 0 delay_pair", "",
+    lines += [f"xline ck_i line_i {bus('code', DELAY_BITS)} vdd 0 delay_line",
+              "rline_q line_q 0 1k",
+              "xphases line_i line_q ph0 ph1 ph2 ph3 vdd 0 phase_buffer", "",
               "* data lane from its pad to the samplers, and the retimer"]
     lines += pad_source("pad_data", "pad_data", low, high, DRIFT_START)
     for bit in range(6):

@@ -68,30 +68,9 @@ _FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) a
                     r"too (few|many) parameters", re.I | re.M)
 
 
-_PAIR_INCLUDE = re.compile(r"^\s*\.include\s+\"?spice/delay_pair\.sp\"?\s*$", re.I | re.M)
-
-
-def defines(netlist, subcircuit):
-    text = Path(netlist).read_text(errors="replace")
-    return re.search(rf"^\s*\.subckt\s+{subcircuit}\b", text, re.I | re.M) is not None
-
-
-def pair_net(netlist, path):
-    """A net inside the delay pair as the cell netlist names it. An extracted
-    pair is flat, so xpair.xline_i.b4 becomes xpair.xline_i_b4."""
-    instance, _, inner = path.partition(".")
-    if defines(netlist, "delay_pair") and not defines(netlist, "delay_line"):
-        return f"{instance}.{inner.replace('.', '_')}"
-    return path
-
-
 def run_deck(corner, name, body, title=None):
     """Write a deck that includes the corner's header and cells, run ngspice
     in a folder of its own and return (folder, log text)."""
-    # A listed delay pair comes with the cell netlist, drawn or not, so its
-    # schematic file must not define it a second time.
-    if defines(corner.netlist, "delay_pair"):
-        body = _PAIR_INCLUDE.sub("", body)
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"

@@ -31,10 +31,10 @@ One data lane is shown. Blocks marked (port) are shared by the 16 lanes.
 Each leaf block is one hand-written SPICE subcircuit under `spice/`. The
 higher levels `lane_tx`, `lane_rx` and `clock_rx` only connect leaves. The
 delay pair (both delay lines and the phase buffer) is drawn by
-`layout/delay_pair.py`, so sign-off lists it as one leaf. Its drawn and
-extracted block is signed off in `signoff/delay_pair.toml`, while the lane
-still simulates its schematic with estimated wire loads (section 2.6). The
-channel (`benches/channel.sp`) is a testbench model, not IP.
+`layout/delay_pair.py` and signed off as drawn and extracted in
+`signoff/delay_pair.toml`, while the lane still simulates its schematic with
+estimated wire loads (section 2.6). The channel (`benches/channel.sp`) is a
+testbench model, not IP.
 
 The port logic (`rtl/`, top `wadiq_port`, described in `doc/logic.rst`) runs
 on clk320 with an 80 MHz word strobe. It serialises and deserialises 32-bit
@@ -180,6 +180,7 @@ the total.
 | `logic`, no corner | 1.1 min | | |
 | Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 10.3 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
+| `make delaypair_extracted`, outside CI (CI run of commit 8557bdb, beside other runs) | 49.6 min | 47.8 min | 50.8 min |
 
 The lane bench meets its 20-minute budget at every corner. The delay-pair
 sweep costs about seven times its 5-minute budget (design note 6.8), so its
@@ -198,7 +199,8 @@ port is labelled on metal in the top cell. The cell is 423.31 um by
 
 The checks below run in every CI run. `signoff run signoff/delay_pair.toml`
 runs the kit's KLayout DRC deck and Magic and Netgen's LVS, and
-`make klayout_lvs` runs the kit's KLayout LVS deck.
+`make klayout_lvs` runs the kit's KLayout LVS deck. Both compare the layout
+with the schematic less its estimated wire capacitors (`make lvs_netlist`).
 
 | Check | Result |
 |---|---|
@@ -212,7 +214,7 @@ Capacitance alone is extracted, by Magic through `signoff extract`. Magic
 writes each finger as a device, 4336 in all, and `make extracted` merges
 parallel fingers into 358 devices with the same junctions and capacitors
 (design note 9.10). The table below compares the wire loads that the
-schematic estimates (`spice/delay_pair_wires.sp`) with the extracted
+schematic estimates with the extracted
 capacitance of each net class, every capacitor counted on both its nets
 (`python -m wadiq.wiring`).
 
@@ -228,21 +230,24 @@ capacitance of each net class, every capacitor counted on both its nets
 
 The loaded nodes carry four times the estimate, mostly from the source and
 drain of the 0.15 um switch fingers (design note 9.9). The delay pair's own
-figures follow, schematic against extracted. The schematic figures come from
-`make delaypair` on the circuits of commit 351d115, the extracted ones at
-typical and fast from `make delaypair_extracted` on this layout, both with a
-10 ps time step.
+figures follow, schematic against extracted, both swept over all 512 codes
+with a 10 ps time step. The schematic figures come from `make delaypair` on
+the circuits of commit 351d115, and the extracted ones from the delaypair
+bench in the CI run of commit 8557bdb, where its row (largest step at most
+16 ps) was met at every corner. That sweep costs 48 to 51 CPU minutes a
+corner, so it now runs outside CI (`make delaypair_extracted`) and the row
+stands in `signoff/pending` with these figures.
 
 | Figure | Source | typical | slow | fast |
 |---|---|---|---|---|
 | Range (UI) | schematic | 2.832 | 3.462 | 2.435 |
-| Range (UI) | extracted | 3.048 | see 2.5 | 2.584 |
+| Range (UI) | extracted | 3.048 | 3.813 | 2.584 |
 | Largest step (ps) | schematic | 2.71 | 3.24 | 2.54 |
-| Largest step (ps) | extracted | 7.38 | see 2.5 | 5.77 |
-| Steps that add no delay | schematic | 0 | 0 | 0 |
-| Steps that add no delay | extracted | 2 | see 2.5 | 2 |
+| Largest step (ps) | extracted | 7.33 | 10.88 | 6.11 |
+| Steps that add no delay, both lines | schematic | 0 | 0 | 0 |
+| Steps that add no delay, both lines | extracted | 2 | 13 | 2 |
 | I/Q skew at equal codes, largest (ps) | schematic | 0.22 | 0.15 | 0.39 |
-| I/Q skew at equal codes, largest (ps) | extracted | 1.09 | see 2.5 | 0.89 |
+| I/Q skew at equal codes, largest (ps) | extracted | 1.06 | 1.50 | 0.97 |
 
 The extracted lines are not monotonic: the step from code 255 to 256 loses
 about 1 ps, because the large load groups weigh about 4 % more a cell than
@@ -250,9 +255,9 @@ the small ones (design note 9.6). A layout of identical cells mended that at
 typical, but at slow the full code no longer passed the clock (design note
 9.7), so this layout stays. The lane of `signoff/wadiq.toml` still
 simulates the schematic delay pair: on the extracted pair it met the eye at
-slow (0 errors in 523 bits, 383.6 mV by 0.9788 UI), but two cases of the
-logic bench fail on the extracted pair's model tables (`eye_extracted` in
-`signoff/pending`).
+slow (0 errors in 523 bits, 383.6 mV by 0.9788 UI), but the tracking has too
+little margin on the extracted pair's model (design note 9.13,
+`eye_extracted` in `signoff/pending`).
 
 ## 3. Set-up and use
 
@@ -283,8 +288,8 @@ runs `make check` and prints the CPU time of the run and the pending list.
 | `make klayout_lvs` | The kit's KLayout LVS deck on the drawn delay pair. It fails unless the netlists match, and `make check` runs it. |
 | `make extracted` | Magic's capacitance extraction of the delay pair through `signoff extract`, with parallel fingers merged into the netlist that the benches simulate. |
 | `make layout_plot` | The layout plot of section 2.6. |
-| `make estimated` | The schematic delay pair with its estimated wire loads, for the development configurations. |
-| `make delaypair_extracted` | The 10 ps sweep of `make delaypair` on the extracted delay pair. |
+| `make lvs_netlist` | The delay pair's schematic less its estimated wire capacitors, the reference of both LVS runs. |
+| `make delaypair_extracted` | The 10 ps sweep of `make delaypair` on the extracted delay pair, the row of `signoff/delay_pair.toml`, about 50 CPU minutes a corner. |
 
 `python -m wadiq.train --plots` trains the logic on the typical table and
 writes the training-trace plot.
