@@ -52,9 +52,10 @@ at 16 lanes.
 ## 2. Results
 
 The figures below come from the sign-off run inside one `.ci/run` on a clean
-clone of commit 351d115 (`signoff run signoff/wadiq.toml`, section 2.5),
+clone of commit e2c508e (`signoff run signoff/wadiq.toml`, section 2.5),
 which ended SIGNOFF OPEN with every failure on the pending list.
-Transistor figures come from the schematic, because no block is drawn yet.
+Transistor figures come from the schematic, because the lane still
+simulates the schematic delay pair (section 2.6).
 Model figures come from the Python model of `model/`, whose parameters the
 same bench characterised from the blocks at the same corner. The logic's
 figures come from Icarus and have no corner. The delay-pair figures come
@@ -163,28 +164,29 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 
 ### 2.5 CPU time
 
-The `.ci/run` of section 2 took 20.0 minutes of wall time on 8 cores, and
-printed 81 min 44 s of user and 34 s of system time for all its children
-(82.3 CPU minutes), so a 2-core machine needs at least 42 minutes. The
-sign-off run starts one bench at a time, with its corners side by side. Each
-command bench prints its own CPU time, which is listed below. The deck
-benches and the faults' reruns print none, so their share is the rest of
-the total.
+The `.ci/run` on a clean clone of commit e2c508e took 26.4 minutes of wall
+time on 8 cores, beside other work on the same machine, and printed 90 min
+15 s of user and 46 s of system time for all its children (91.0 CPU
+minutes), so a 2-core machine needs at least 46 minutes. The sign-off run
+starts one bench at a time, with its corners side by side. Each command
+bench prints its own CPU time, which is listed below. The deck benches, the
+layout checks and the faults' reruns print none, so their share is the rest
+of the total.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `lane`: characterisation, training and 67 bytes on transistors | 15.4 min | 13.5 min | 16.9 min |
-| `clockpath` | 2.6 min | 3.6 min | 3.7 min |
-| `model` | 2.0 min | 1.9 min | 2.4 min |
-| `retimer` (and the cold rows at slow, 2.0 min) | 2.3 min | 2.0 min | 2.6 min |
+| `lane`: characterisation, training and 67 bytes on transistors | 16.6 min | 14.8 min | 18.7 min |
+| `clockpath` | 3.2 min | 4.0 min | 4.1 min |
+| `model` | 2.6 min | 2.4 min | 2.2 min |
+| `retimer` (and the cold rows at slow) | 2.2 min | 2.0 min | 2.5 min |
 | `logic`, no corner | 1.1 min | | |
-| Tests, lint, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 10.3 min in all | | |
+| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 14.6 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 | `make delaypair_extracted`, outside CI (CI run of commit 8557bdb, beside other runs) | 49.6 min | 47.8 min | 50.8 min |
 
 The lane bench meets its 20-minute budget at every corner. The delay-pair
-sweep costs about seven times its 5-minute budget (design note 6.8), so its
-three rows stay pending.
+sweep costs seven to ten times its 5-minute budget (design notes 6.8 and
+9.11), so it runs outside CI on both views, and its rows stay pending.
 
 ### 2.6 Layout of the delay pair
 
