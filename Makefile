@@ -34,7 +34,7 @@ test: setup
 channel: setup
 	$(PYTHON) -m wadiq.channel --plots
 
-lane: setup
+lane: setup extracted
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 RTL_FILES := rtl/wadiq_pkg.sv rtl/wadiq_microcode_pkg.sv \
@@ -51,7 +51,7 @@ ref_dac: setup
 # The delay-pair sweep at a 10 ps step costs 36 to 50 CPU minutes a corner,
 # so it runs outside CI (two ngspice runs at a time for each corner), on the
 # schematic and on the extracted layout.
-delaypair: setup
+delaypair: setup lvs_netlist
 	signoff sim benches/delay.toml delaypair --corner $(CORNERS) --out build/signoff/delaypair -j 1
 
 delaypair_extracted: setup extracted
@@ -64,7 +64,7 @@ delaypair_extracted: setup extracted
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: setup
+signoff: setup extracted
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -88,7 +88,7 @@ TABLES        := $(TABLE_CORNERS:%=model/tables/%.json)
 
 tables: $(TABLES)
 
-$(TABLES): model/tables/%.json: setup
+$(TABLES): model/tables/%.json: setup extracted
 	signoff sim benches/model.toml characterise --corner $* --out build/tables/$* -j 1
 	mkdir -p model/tables
 	cp build/tables/$*/spec/characterise/$*/table.json $@
@@ -108,7 +108,7 @@ CROSSED_OUT    := build/crossed
 
 crossed: crossed_blocks crossed_lanes
 
-crossed_blocks: setup
+crossed_blocks: setup lvs_netlist
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) retimer --corner ss_1p14V_m40C --samples 0 \
 	    -D options=rshunt=1e12 --out $(CROSSED_OUT)/ss_cold -j 2
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) retimer --corner ff_1p14V_125C --samples 0 \
@@ -117,7 +117,7 @@ crossed_blocks: setup
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) --corner tt_rcwcs_1p20V_25C --samples 0 --out $(CROSSED_OUT)/rcwcs -j 2
 	signoff sim $(CROSSED) $(CROSSED_BLOCKS) --corner tt_rcbcs_1p20V_25C --samples 0 --out $(CROSSED_OUT)/rcbcs -j 2
 
-crossed_lanes: setup
+crossed_lanes: setup lvs_netlist
 	signoff sim $(CROSSED) crossed_lane --corner tt_tx1p14V_rx1p26V_25C --out $(CROSSED_OUT)/split_low_high -j 1
 	signoff sim $(CROSSED) crossed_lane crossed_lane_receive --corner tt_tx1p26V_rx1p14V_25C \
 	    --out $(CROSSED_OUT)/split_high_low -j 2
@@ -150,8 +150,8 @@ klayout_lvs: layout lvs_netlist
 	grep -q "Congratulations! Netlists match." $(LAYOUT_LVS)/run/delay_pair.log
 	@echo "klayout_lvs: netlists match ($(LAYOUT_LVS)/run/delay_pair.log)"
 
-# The schematic files carry estimated wire loads, which the drawn block has
-# as extracted wiring instead, so LVS compares against a copy without them.
+# The cell files hold devices only, the LVS reference as they stand; the
+# schematic view adds the estimated wire loads of spice/delay_pair_wires.sp.
 lvs_netlist:
 	python3 -m wadiq.wires
 

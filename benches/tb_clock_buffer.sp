@@ -19,9 +19,9 @@ rsrc   src    in 50
 * Buffer and load
 * -----------------------------------------------------------------------------
 xbuf   in     out vddbuf 0 clock_buffer
-xline  out    line_out code code code code code code code code code vdd 0 delay_line
+xpair  out    0   ph0 ph1 ph2 ph3 code code code code code code code code code
++      code code code code code code code code code vdd 0 delay_pair $ this lane's pair, line I
 rcode  code   0   10k                    $ code 0
-cline  line_out 0 5f                     $ phase_buffer input
 xother out    vdd 0 delay_line_load m=15 $ the other 15 lanes
 xdiv   out    rxclk320 vdd 0 clock_divider
 cport  rxclk320 0 55f                    $ rxclk320 pins of 16 lanes (3 fF) and the logic

@@ -1,7 +1,13 @@
 delay line edges, range and power
 * =============================================================================
-* tb_delay_line.sp  delay line edges, range and power at three codes
+* tb_delay_line.sp  line I of the delay pair: edges, range and power at three codes
 * =============================================================================
+* The pair is simulated as drawn (extracted) in the sign-off configuration, so
+* the deck drives the whole pair and probes line I's output (out_i) inside it. Line Q
+* runs at code 0 one UI behind, as in the lane. The 1 pS shunt on every node
+* gives the slow corner in the cold an operating point.
+
+.option rshunt=1e12
 
 .param code = 0
 .param bit0 = {floor(code/1)   - 2*floor(code/2)}
@@ -15,25 +21,29 @@ delay line edges, range and power
 .param bit8 = {floor(code/256) - 2*floor(code/512)}
 
 vdd      vdd    0      {vdd}
-vline    vline  0      {vdd}
+vpair    vpair  0      {vdd}
 
 * -----------------------------------------------------------------------------
-* Clock I through clock_buffer, with the other 15 lanes on its wire
+* Clocks I and Q through clock_buffer, with the other 15 lanes on each wire
 * -----------------------------------------------------------------------------
 vclk     src    0      pulse(0 {vdd} 100p 40p 40p 741.25p 1562.5p)
 rclk     src    drive  50
 xbuffer  drive  in     vdd    0 clock_buffer
 xother   in     vdd    0      delay_line_load m=15
 vsensein in     inline 0
+vclkq    srcq   0      pulse(0 {vdd} 490.625p 40p 40p 741.25p 1562.5p)
+rclkq    srcq   driveq 50
+xbufferq driveq inq    vdd    0 clock_buffer
+xotherq  inq    vdd    0      delay_line_load m=15
 
 * -----------------------------------------------------------------------------
-* Line on its own supply, loaded by the phase buffer
+* Pair on its own supply, each phase loaded by a sampler, the retimer and wire
 * -----------------------------------------------------------------------------
-xline    inline out    c0 c1 c2 c3 c4 c5 c6 c7 c8 vline 0 delay_line
-vsenseph out    phin   0
-xphases  phin   0      ph0    ph1    ph2    ph3    vdd 0 phase_buffer
+xpair    inline inq    ph0 ph1 ph2 ph3 c0 c1 c2 c3 c4 c5 c6 c7 c8 0 0 0 0 0 0 0 0 0 vpair 0 delay_pair
 cload0   ph0    0      35f
+cload1   ph1    0      35f
 cload2   ph2    0      35f
+cload3   ph3    0      35f
 
 * -----------------------------------------------------------------------------
 * Code, static CMOS levels through 1 kohm
@@ -76,25 +86,21 @@ foreach value 0 255 511
   meas tran fall_in when v(in)=$&vh fall=4
   let rise_from = rise_in + first
   let fall_from = fall_in + first
-  meas tran rise_out when v(out)=$&vh rise=1 td=$&rise_from
-  meas tran fall_out when v(out)=$&vh fall=1 td=$&fall_from
+  meas tran rise_out when v(xpair.out_i)=$&vh rise=1 td=$&rise_from
+  meas tran fall_out when v(xpair.out_i)=$&vh fall=1 td=$&fall_from
   meas tran phase0 when v(ph0)=$&vh rise=1 td=$&rise_from
   meas tran phase2 when v(ph2)=$&vh rise=1 td=$&fall_from
-  meas tran supply avg i(vline) from=6.25n to=10.9375n
+  meas tran supply avg i(vpair) from=6.25n to=10.9375n
   let rise_ps = (rise_out - rise_in)*1e12
   let fall_ps = (fall_out - fall_in)*1e12
   let skew_ps = (phase2 - fall_in)*1e12 - (phase0 - rise_in)*1e12
-  let line_mw = -supply*v(vdd)[0]*1e3
+  let pair_mw = -supply*v(vdd)[0]*1e3
   let in_from  = fall_in - 300p
   let in_to    = fall_in + 450p
-  let ph_from  = fall_out - 300p
-  let ph_to    = fall_out + 450p
   meas tran charge_in integ i(vsensein) from=$&in_from to=$&in_to
-  meas tran charge_ph integ i(vsenseph) from=$&ph_from to=$&ph_to
   let cin_line_ff  = abs(charge_in)/v(vdd)[0]*1e15
-  let cin_phase_ff = abs(charge_ph)/v(vdd)[0]*1e15
   echo code $value
-  print rise_ps fall_ps skew_ps line_mw cin_line_ff cin_phase_ff
+  print rise_ps fall_ps skew_ps pair_mw cin_line_ff
   if $value = 0
     let first = rise_out - rise_in
     let rise_code0 = rise_ps

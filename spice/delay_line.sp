@@ -229,24 +229,4 @@ xdecap4    vss    code4  vss    vss  sg13_lv_nmos w=1.6u  l=1u    ng=1 m=2     $
 xdecap3    vss    code3  vss    vss  sg13_lv_nmos w=1.6u  l=1u    ng=1         $ bit 3, one unit for 16 switches
 xdecap2    vss    code2  vss    vss  sg13_lv_nmos w=0.8u  l=1u    ng=1         $ bit 2, half a unit for 8 switches
 
-* -----------------------------------------------------------------------------
-* Wires
-* -----------------------------------------------------------------------------
-cwa1        a1     vss 4f $ node wire along its cells, 20 um
-cwa2        a2     vss 4f $ node wire along its cells, 20 um
-cwa3        a3     vss 4f $ node wire along its cells, 20 um
-cwa4        a4     vss 4f $ node wire along its cells, 20 um
-cwb1        b1     vss 4f $ node wire along its cells, 20 um
-cwb2        b2     vss 4f $ node wire along its cells, 20 um
-cwb3        b3     vss 4f $ node wire along its cells, 20 um
-cwb4        b4     vss 4f $ node wire along its cells, 20 um
-cwin1       in1    vss 1f $ 5 um
-cwin2       in2    vss 1f $ 5 um
-cwstart     start  vss 1f $ 5 um
-cwturn1     turn1  vss 1f $ 5 um
-cwturn2     turn2  vss 1f $ 5 um
-cwturn      turn   vss 1f $ 5 um
-cwlast      last   vss 1f $ 5 um
-cwout       out    vss 2f $ to phase_buffer, 10 um
-
 .ends delay_line

@@ -65,16 +65,4 @@ xph1n      ph1    qlow   vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 $ sampler
 xph3p      ph3    qhigh  vdd    vdd  sg13_lv_pmos w=4u    l=0.13u ng=2 $ sampler, retimer and 50 um
 xph3n      ph3    qhigh  vss    vss  sg13_lv_nmos w=2u    l=0.13u ng=1 $ sampler, retimer and 50 um
 
-* -----------------------------------------------------------------------------
-* Wires
-* -----------------------------------------------------------------------------
-cwibar     ibar   vss 2f $ 10 um
-cwibuf     ibuf   vss 2f $ 10 um
-cwilow     ilow   vss 2f $ 10 um
-cwihigh    ihigh  vss 2f $ 10 um
-cwqbar     qbar   vss 2f $ 10 um
-cwqbuf     qbuf   vss 2f $ 10 um
-cwqlow     qlow   vss 2f $ 10 um
-cwqhigh    qhigh  vss 2f $ 10 um
-
 .ends phase_buffer

@@ -335,10 +335,24 @@ def test_delay_codes_change_between_edges():
 
 def test_window_delays_reject_a_code_that_arrives_with_an_edge_in_flight():
     launches = ch.rising_launch(np.arange(10)) + ch.BUFFER_TYPICAL
-    delays = ch.window_delays("i", launches, launches + 0.9e-9, launches + 1.0e-9, "delay_line")
+    delays = ch.window_delays("i", launches, [launches + 0.9e-9], launches + 1.0e-9, "delay_line")
     assert np.allclose(delays, 1.0e-9)
     with pytest.raises(SimulationError, match="delay_line"):
-        ch.window_delays("i", launches, launches + 1.5e-9, launches + 1.6e-9, "delay_line")
+        ch.window_delays("i", launches, [launches + 1.5e-9], launches + 1.6e-9, "delay_line")
+
+
+def test_an_edge_swallowed_in_the_line_costs_that_edge_alone():
+    launches = ch.rising_launch(np.arange(10))
+    turn = np.delete(launches + 0.6e-9, 3)              # the fourth edge dies before the turn
+    out = np.delete(launches + 1.2e-9, 3)
+    delays = ch.hop_delays(launches, [launches + 0.3e-9, turn, out], ch.PERIOD, "delay_line", "delay")
+    assert np.isnan(delays[3])
+    assert np.allclose(np.delete(delays, 3), 1.2e-9, rtol=0, atol=1e-15)
+    # pairing by count would have shifted every later edge by a period
+    counted = ch.paired_delays(launches, out, "delay_line", "delay")
+    assert np.allclose(counted[3:], 1.2e-9 + ch.PERIOD, rtol=0, atol=1e-15)
+    with pytest.raises(SimulationError, match="at code 4"):
+        ch.window_delays("i", launches, [launches + 0.3e-9, turn], out, "delay_line")
 
 
 def test_sampler_pattern_is_a_valid_source():

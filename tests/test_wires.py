@@ -1,25 +1,39 @@
 # =============================================================================
-# test_wires.py  LVS reference of the drawn delay pair
+# test_wires.py  LVS reference and schematic view of the drawn delay pair
 # =============================================================================
+
+import pytest
 
 from wadiq import wires
 from wadiq.delaypair import missing_blocks, pair_net
+from wadiq.wiring import estimates
+
+LINE = ".subckt line a b vss\nxm1 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends line\n"
 
 
-def test_capacitors_are_left_out():
-    text = ".subckt line a b vss\nxm1 a b vss vss sg13_lv_nmos w=1u l=0.13u\ncwa a vss 4f $ wire\n.ends line\n"
-    joined = wires.devices_only([text]).splitlines()
-    assert "cwa a vss 4f $ wire" not in joined
-    assert "xm1 a b vss vss sg13_lv_nmos w=1u l=0.13u" in joined and joined[-1] == ".ends line"
+def test_a_capacitor_in_a_cell_file_is_an_error():
+    with pytest.raises(wires.WireError, match="cwa"):
+        wires.devices_only([LINE.replace(".ends", "cwa a vss 4f $ wire\n.ends")])
+    assert wires.devices_only([LINE]) == LINE
 
 
-def test_schematic_keeps_its_wires_and_the_reference_has_none():
-    texts = [(wires.ROOT / name).read_text() for name in wires.SCHEMATIC]
-    assert any(line[:1].lower() == "c" for text in texts for line in text.splitlines())
-    reference = wires.devices_only(texts).splitlines()
-    assert not [line for line in reference if line[:1].lower() == "c"]
-    devices = sum(1 for text in texts for line in text.splitlines() if "sg13_lv_" in line)
-    assert sum(1 for line in reference if "sg13_lv_" in line) == devices
+def test_wires_go_inside_their_subcircuit():
+    groups = wires.wire_groups("* title\n*@ line\ncwa a vss 4f $ wire\n")
+    out = wires.with_wires(LINE, groups).splitlines()
+    assert out.index("cwa a vss 4f $ wire") == out.index(".ends line") - 1
+    with pytest.raises(wires.WireError, match="other"):
+        wires.with_wires(LINE, {"other": ["cx x vss 1f"]})
+    with pytest.raises(wires.WireError, match="before any"):
+        wires.wire_groups("cwa a vss 4f\n")
+
+
+def test_cell_files_hold_devices_only_and_every_wire_has_a_home():
+    cells = wires.devices_only([(wires.ROOT / name).read_text() for name in wires.CELLS])
+    groups = wires.wire_groups((wires.ROOT / wires.WIRES).read_text())
+    schematic = wires.with_wires(cells, groups).splitlines()
+    capacitors = [line for line in schematic if line[:1].lower() == "c"]
+    assert len(capacitors) == sum(len(lines) for lines in groups.values()) == 24
+    assert estimates()[("delay_line", "a1")] == pytest.approx(4e-15)
 
 
 def test_pair_nets_and_loads(tmp_path):

@@ -15,8 +15,8 @@ from wadiq.errors import checked_series, checked_time, crossing_times
 from wadiq.pwl import bit_points, pwl_source
 from wadiq.raw import last_plot
 from wadiq.retimer_sweep import SELECT_HIGH, SELECT_LOW
-from wadiq.spice import (SimulationError, bus, code_sources, corner_from_environment, printed_values,
-                         run_deck)
+from wadiq.spice import (SimulationError, bus, code_sources, corner_from_environment, pair_net,
+                         printed_values, run_deck)
 
 # -----------------------------------------------------------------------------
 # Timing of the benches
@@ -49,12 +49,15 @@ ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["tx_retimer", "tx_mux", "tx_driver", "pad_esd", "rx_term", "ref_dac", "rx_amp", "sampler",
           "rx_retimer", "clock_converter", "clock_buffer", "clock_divider", "delay_line",
           "delay_line_load", "phase_buffer"]
-HIGHER_LEVELS = ["spice/lane_tx.sp", "spice/lane_rx.sp", "spice/clock_rx.sp", "spice/delay_pair.sp",
-                 "benches/channel.sp"]
+HIGHER_LEVELS = ["spice/lane_tx.sp", "spice/lane_rx.sp", "spice/clock_rx.sp", "benches/channel.sp"]
+# The delay pair is simulated as drawn: its extracted netlist comes from the
+# layout script, the extraction and the finger merge.
+LAYOUT = ["spice/delay_pair.sp", "layout/delay_pair.py", "layout/extract.toml", "wadiq/fingers.py",
+          "wadiq/wires.py"]
 
 # The decks are written by this module from the files below, and their figures
 # are read back with the same modules, so these are what a table depends on.
-SOURCES = sorted([f"spice/{leaf}.sp" for leaf in LEAVES] + HIGHER_LEVELS +
+SOURCES = sorted([f"spice/{leaf}.sp" for leaf in LEAVES] + HIGHER_LEVELS + LAYOUT +
                  ["benches/model.toml", "wadiq/characterise.py", "wadiq/spice.py", "wadiq/raw.py",
                   "wadiq/errors.py", "wadiq/pwl.py", "wadiq/retimer_sweep.py"])
 
@@ -87,6 +90,28 @@ def paired_delays(launches, arrivals, block, figure):
     if np.any(delays <= 0):
         fail(block, figure, "an edge arrived before it was launched")
     return delays
+
+
+def hop_delays(launches, chain, bound, block, figure):
+    """Delay from each launch edge to the last node of a chain, each node's
+    edge taken as its first after the node before. Every hop takes less than
+    bound, so an edge that a node swallowed shows as a hop longer than bound
+    and gives NaN for its launch, where pairing by count would shift every
+    later edge by one period."""
+    chain = [np.asarray(edges, dtype=float) for edges in chain]
+    if not chain or any(edges.size == 0 for edges in chain):
+        fail(block, figure, "no edge arrived")
+    delays = []
+    for launch in np.asarray(launches, dtype=float):
+        time = launch
+        for edges in chain:
+            later = edges[edges > time]
+            if later.size == 0 or later[0] - time > bound:
+                time = np.nan
+                break
+            time = later[0]
+        delays.append(time - launch)
+    return np.array(delays)
 
 
 def latest_before(grid_start, grid_step, times):
@@ -804,7 +829,10 @@ DELAY_START = 0.3e-9
 CODE_LEAD = 100e-12         # code change ahead of the bench edge, about 300 ps ahead of ck
 LINE_MARGIN = 50e-12
 AMP_OHMS = 670              # rx_amp's load resistors, the samplers' source
-DELAY_TAIL = 3.0e-9         # last rising edge to the end, the full code at slow
+DELAY_TAIL = 4.0e-9         # last rising edge to the end, the full code at slow on the drawn pair
+# Nodes of each line that a rising clock edge crosses rising, each less than a
+# period behind the one before at every code: an edge is followed along them.
+HOPS = ["a1", "a3", "turn", "b2", "b4"]
 
 # Each line's codes as (code, measured rising edge, rising edge before which
 # the code changes). The clocks start high, so the first falling and rising
@@ -832,9 +860,13 @@ def code_steps(line):
             for index, (code, measured, before) in enumerate(LINES[line])]
 
 
-def delay_body(vdd, output_cm):
-    lines = [".include spice/delay_pair.sp", "",
-             "vsupply vdd 0 {vdd}", "",
+def line_nodes(netlist):
+    """{(line, hop): net} of the hop nodes, as the cell netlist names them."""
+    return {(line, hop): pair_net(netlist, f"xpair.xline_{line}.{hop}") for line in "iq" for hop in HOPS}
+
+
+def delay_body(vdd, output_cm, nodes):
+    lines = ["vsupply vdd 0 {vdd}", "",
              "* forwarded clocks through the port's clock buffers, Q one UI after I"]
     lines += clock_source("clock_i", "drive_i", vdd, DELAY_START, start_high=True)
     lines += clock_source("clock_q", "drive_q", vdd, DELAY_START + UI, start_high=True)
@@ -857,25 +889,29 @@ def delay_body(vdd, output_cm):
     lines += code_sources("edge_sel", 0, 1, vdd)
     lines += [f"xretimer q0 q1 q2 q3 ph0 ph1 ph2 ph3 rxclk320 edge_sel0 {bus('byte', 8)} vdd 0 rx_retimer", ""]
     stop = rising_launch(max(LINES["i"][-1][1], LINES["q"][-1][1])) + DELAY_TAIL
-    saved = ["v(ck_i)", "v(ck_q)", "v(rxclk320)", "v(xpair.xline_i.b4)", "v(xpair.xline_q.b4)"]
+    saved = ["v(ck_i)", "v(ck_q)", "v(rxclk320)"] + [f"v({net})" for net in nodes.values()]
     saved += [f"v(ph{phase})" for phase in range(4)]
     lines += transient(stop, saved, "delay.raw", options=FLOATING)
     return "\n".join(lines)
 
 
-def window_delays(line, launches, loaded, arrivals, block):
+def window_delays(line, launches, hops, arrivals, block):
     """Delay of the measured edge at each of a line's codes, after checking
     that the edge before had passed the last loaded node when the code
-    changed and that the new code had settled when its edge was launched."""
-    delays = paired_delays(launches, arrivals, block, "delay")
-    through = paired_delays(launches, loaded, block, "delay to the last loaded node")
+    changed and that the new code had settled when its edge was launched.
+    Edges are followed node by node (hops, then the phase output), so a
+    pulse that the full code swallows on its way in costs that edge alone."""
+    delays = hop_delays(launches, hops + [arrivals], PERIOD, block, "delay")
+    through = hop_delays(launches, hops, PERIOD, block, "delay to the last loaded node")
     result = []
     for index, (code, measured, before) in enumerate(LINES[line]):
-        if measured >= delays.size:
+        if measured >= delays.size or np.isnan(delays[measured]):
             fail(block, "delay", f"no edge arrived at code {code}")
         if index:
             change = rising_launch(before, LAGS[line]) - CODE_LEAD
             previous = LINES[line][index - 1][1]
+            if np.isnan(through[previous]):
+                fail(block, "delay", f"the edge of code {LINES[line][index - 1][0]} was lost in the line")
             passed = launches[previous] + through[previous]
             if passed + LINE_MARGIN > change:
                 fail(block, "delay", f"code {code} arrives while the edge of the code before is "
@@ -888,21 +924,21 @@ def window_delays(line, launches, loaded, arrivals, block):
 
 def measure_delay(corner, state, ledger):
     small = state["small"]
-    folder, _ = run(corner, "delay", delay_body(corner.vdd, small["output_cm"]),
+    nodes = line_nodes(corner.netlist)
+    folder, _ = run(corner, "delay", delay_body(corner.vdd, small["output_cm"], nodes),
                     "delay pair with samplers and retimer", ledger)
     plot = last_plot(folder / "delay.raw")
     time = plot["time"]
     half = corner.vdd / 2
     edges = {name: {direction: crossings(time, plot[f"v({name})"], half, direction)
                     for direction in ("rising", "falling")}
-             for name in ["ck_i", "ck_q", "rxclk320", "xpair.xline_i.b4", "xpair.xline_q.b4"]
+             for name in ["ck_i", "ck_q", "rxclk320"] + list(nodes.values())
              + [f"ph{phase}" for phase in range(4)]}
 
     # Rising edges through each line
-    line_i = window_delays("i", edges["ck_i"]["rising"], edges["xpair.xline_i.b4"]["rising"],
-                           edges["ph0"]["rising"], "delay_line")
-    line_q = window_delays("q", edges["ck_q"]["rising"], edges["xpair.xline_q.b4"]["rising"],
-                           edges["ph1"]["rising"], "delay_line")
+    hops = {line: [edges[nodes[(line, hop)]]["rising"] for hop in HOPS] for line in "iq"}
+    line_i = window_delays("i", edges["ck_i"]["rising"], hops["i"], edges["ph0"]["rising"], "delay_line")
+    line_q = window_delays("q", edges["ck_q"]["rising"], hops["q"], edges["ph1"]["rising"], "delay_line")
 
     # Falling edges through the inverting paths: the first one, at code 0
     falls_i = paired_delays(edges["ck_i"]["falling"], edges["ph2"]["rising"], "phase_buffer", "ph2")
@@ -1175,8 +1211,7 @@ def drift_stops(corner, points, expected):
 
 
 def drift_body(vdd, low, high, ref, points, stops):
-    lines = [".include spice/delay_pair.sp", "",
-             "vsupply vdd 0 {vdd}", "",
+    lines = ["vsupply vdd 0 {vdd}", "",
              "* clock I lane at the reset reference, into its delay line at the mid code"]
     lines += pad_source("pad_clock", "pad_clock", low, high, DRIFT_START)
     # The code bits are tied to the supply node, not to code_sources' fixed
@@ -1193,9 +1228,10 @@ def drift_body(vdd, low, high, ref, points, stops):
               "xdivider ck_i rxclk320 vdd 0 clock_divider"]
     for bit in range(DELAY_BITS):
         lines.append(f"rcode{bit} {'vdd' if (MID_CODE >> bit) & 1 else '0'} code{bit} 1k")
-    lines += [f"xline ck_i line_i {bus('code', DELAY_BITS)} vdd 0 delay_line",
-              "rline_q line_q 0 1k",
-              "xphases line_i line_q ph0 ph1 ph2 ph3 vdd 0 phase_buffer", "",
+    lines += ["rline_q ck_q 0 1k"]
+    lines += [f"rcode_q{bit} code_q{bit} 0 1k" for bit in range(DELAY_BITS)]
+    lines += [f"xpair ck_i ck_q ph0 ph1 ph2 ph3 {bus('code', DELAY_BITS)} {bus('code_q', DELAY_BITS)} "
+              "vdd 0 delay_pair", "",
               "* data lane from its pad to the samplers, and the retimer"]
     lines += pad_source("pad_data", "pad_data", low, high, DRIFT_START)
     for bit in range(6):

@@ -58,7 +58,7 @@ MAX_STEP          = 20e-12
 # straight to the pseudo-transient takes about 14 s.
 OPERATING_POINT = "optran 0 0 0 1n 100n 0"
 
-HIGHER_LEVELS = ["spice/lane_rx.sp", "spice/clock_rx.sp", "spice/delay_pair.sp", "benches/channel.sp"]
+HIGHER_LEVELS = ["spice/lane_rx.sp", "spice/clock_rx.sp", "benches/channel.sp"]
 PHASES = ("ph0", "ph1", "ph2", "ph3")
 
 # Edges of one phase may stray this share of a period from one period apart

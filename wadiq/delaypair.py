@@ -14,7 +14,7 @@ import numpy as np
 
 from wadiq.errors import checked_series, checked_time, crossing_times
 from wadiq.raw import last_plot
-from wadiq.spice import SimulationError, corner_from_environment, run_deck
+from wadiq.spice import SimulationError, corner_from_environment, defines, pair_net, run_deck
 
 # -----------------------------------------------------------------------------
 # Bench timing
@@ -217,20 +217,6 @@ def deck_body(slots, estimate, vdd, includes=(), max_step=MAX_STEP, slots_q=None
               "rusage traniter tranpoints rejected",
               ".endc"]
     return "\n".join(lines)
-
-
-def defines(netlist, subcircuit):
-    text = Path(netlist).read_text(errors="replace")
-    return re.search(rf"^\s*\.subckt\s+{subcircuit}\b", text, re.I | re.M) is not None
-
-
-def pair_net(netlist, path):
-    """A net inside the delay pair as the cell netlist names it. An extracted
-    pair is flat, so xpair.xline_i.turn becomes xpair.xline_i_turn."""
-    instance, _, inner = path.partition(".")
-    if defines(netlist, "delay_pair") and not defines(netlist, "delay_line"):
-        return f"{instance}.{inner.replace('.', '_')}"
-    return path
 
 
 def startup_tolerance(max_step):

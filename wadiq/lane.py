@@ -53,7 +53,7 @@ NEIGHBOUR_SEEDS = (0x15, 0x4B)
 REFERENCE_LANE = 7
 
 HIGHER_LEVELS = ["spice/lane_tx.sp", "spice/lane_rx.sp", "spice/clock_rx.sp",
-                 "spice/delay_pair.sp", "benches/channel.sp"]
+                 "benches/channel.sp"]
 
 
 # -----------------------------------------------------------------------------

@@ -60,6 +60,24 @@ def bus(prefix, width):
 
 
 # -----------------------------------------------------------------------------
+# Cell netlist
+# -----------------------------------------------------------------------------
+
+def defines(netlist, subcircuit):
+    text = Path(netlist).read_text(errors="replace")
+    return re.search(rf"^\s*\.subckt\s+{subcircuit}\b", text, re.I | re.M) is not None
+
+
+def pair_net(netlist, path):
+    """A net inside the delay pair as the cell netlist names it. An extracted
+    pair is flat, so xpair.xline_i.turn becomes xpair.xline_i_turn."""
+    instance, _, inner = path.partition(".")
+    if defines(netlist, "delay_pair") and not defines(netlist, "delay_line"):
+        return f"{instance}.{inner.replace('.', '_')}"
+    return path
+
+
+# -----------------------------------------------------------------------------
 # Running a deck
 # -----------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from wadiq.fingers import number
-from wadiq.wires import ROOT, SCHEMATIC
+from wadiq.wires import ROOT, WIRES, wire_groups
 
 # Net classes of the pair, by the schematic's names. The extracted pair is
 # flat, so a line's a1 is xline_i_a1 and the phase buffer's ibar xphases_ibar.
@@ -46,16 +46,13 @@ def cells_per_node(text):
 
 
 def estimates():
-    """Estimated wire load of each schematic net, by subcircuit."""
-    values, current = {}, None
-    for name in SCHEMATIC:
-        for line in (ROOT / name).read_text().splitlines():
-            opening = re.match(r"^\s*\.subckt\s+(\w+)", line, re.I)
-            if opening:
-                current = opening[1].lower()
+    """Estimated wire load of each schematic net, by subcircuit, from the
+    schematic view's wires file."""
+    values = {}
+    for subcircuit, lines in wire_groups((ROOT / WIRES).read_text()).items():
+        for line in lines:
             fields = line.split()
-            if current and len(fields) >= 4 and fields[0][0] in "cC":
-                values[(current, fields[1])] = number(fields[3])
+            values[(subcircuit.lower(), fields[1])] = number(fields[3])
     return values
 
 
