@@ -372,6 +372,31 @@ says otherwise.
    2.25 UI and 16 codes). The model gives 19.1 ps at typical and 18.5 ps at
    slow, and the logic bench's ramp passes.
 
+8.8 Deskew window past the eye
+   On the tables of the extracted pair, lane 1 of reference_failure trained
+   at code 193 between its line's left edges at 67 and 239, 0.23 UI from the
+   middle of its window. Deskew moved I and Q together on ERR in steps of
+   two codes. On the model the four samplers close together there only at
+   code 401, and codes 400 and 402 close on sampler 3 alone, by 0.0012 UI
+   at most. The upper search measured both without an error, and above code
+   401 every sampler reads the next bit, which ERR passes, so the search ran
+   its 64 steps to code 490 and took that as the edge. Centred on the window
+   it found, 240 to 490, and moved one UI down, the pair landed at 193. Run
+   alone, the case passed, because it then starts at another point of the
+   bench's batches and code 400 erred; on the schematic tables the search
+   met errors at code 407.
+   Deskew now searches each line's window on its own with LOW, the other
+   line held at its I/Q code, in steps of four codes with two refinements,
+   and takes the overlap of the two windows. LOW flags every word below and
+   above a line's window, so a step cannot pass an edge. Lane 1 then trains
+   at 319 between left edges at 239 and 402, and training takes 58 to 178
+   words more. On the schematic tables tracking_ramp then misses the DR-7
+   comparison on lane 10 (5.8 ps), whose Q line tracks about three codes
+   higher after its lower edge read 136 instead of 137 at deskew. The
+   unchanged program with an idle wait of 32, 64, 128 or 160 words before
+   deskew, the case run alone, misses that comparison as well, on lanes 7,
+   14, 10, and 8 and 10.
+
 9. Layout of the delay pair
 ===========================
 
@@ -501,3 +526,25 @@ says otherwise.
    static during a measured edge, as training does. The tracking's single
    code moves between bursts were not simulated on transistors with this
    coupling.
+
+9.15 Estimated wires out of the cell files
+   The lane now simulates the extracted pair, and the pair's configuration
+   runs LVS against the cell files as they stand, where an estimated wire
+   capacitor counts as an ideal element. The 24 estimates moved from
+   ``delay_line.sp`` and ``phase_buffer.sp`` to ``delay_pair_wires.sp``,
+   which only the schematic view reads (``python -m wadiq.wires`` writes
+   it into ``build/spice/delay_pair_schematic.sp`` for
+   ``benches/delay.toml``, the crossed corners and the retimer's benches).
+   A capacitor left in a cell file now stops the netlist generator instead
+   of being dropped. The two decks of the pair's own rows drive the whole
+   pair and time the phases from each line's output (out_i, out_q), a net
+   that both views name alike.
+
+9.16 Edges followed node by node
+   The characterisation paired the k-th clock edge with the k-th edge at
+   b4 and at the phase output. On the extracted pair at slow the change to
+   code 511 swallowed a pulse, and every later edge was read one period
+   late. Each edge is now followed through a1, a3, turn, b2 and b4 to its
+   phase, each node's first edge after the one before, and a hop longer
+   than a period marks that edge lost. The run has 4 ns of tail, so the
+   full code's edge arrives inside it at slow.

@@ -207,8 +207,8 @@ Both are steps at the edge: the lowest clean code above flagged ones is the
 same code as the lowest code above a self-synchronised error zone, but a
 search of one word a point can no longer step over it. Neither can be used
 while both lines move together, or while one line has jumped a UI and the
-other not yet, so the combined-window search of deskew and the wide
-searches of a tracking jump keep ERR.
+other not yet. Deskew therefore searches each line's window on its own with
+LOW, the other line held, and the wide searches of a tracking jump keep ERR.
 
 The error counter of each lane runs a locked checker, which predicts each
 byte from the last and counts a single wrong bit once; with CONTROL bit 4
@@ -234,7 +234,7 @@ tracking_ramp in one simulation, and failed at CPU with 33 codes per UI.
 
 The steps and their checks are listed below. Word counts are those of the
 16-lane smoke training (tests/rtl/smoke.py, a behavioural stand-in lane
-with 2 ps code steps), read every 16 words: 7600 words in all. Those of
+with 2 ps code steps), read every 16 words: 7776 words in all. Those of
 the logic bench on the model are in section 9.
 
 .. list-table::
@@ -290,19 +290,22 @@ the logic bench on the model are in section 9.
      - 1712
    * - DESKEW (5)
      - PRBS-7
-     - I and Q move together. Each edge of the error-free window of all four
-       samplers is searched from a quarter UI inside the centre (steps of 2
-       and a refinement). The pair is centred and moved by whole UIs until
-       its middle is within half a UI of code 256. edge_sel is then set
-       (section 6) and checked on 4 words of PRBS-7. Last, each line finds
-       the left edges of its own window below and above its code (section
-       5), the lower one with LOW and the upper one with HIGH (section 3.4),
-       four words a point, in steps of 4 with two refinements. The upper
-       search starts 24 codes above the lower edge and a UI of the CPU step
-       and goes down from a clean start or up from a flagged one. Each
-       line's offset between its edges is then kept.
-     - an edge not found, or errors with both edge_sel values
-     - 1280
+     - Each line's own window is searched with LOW (section 3.4), the other
+       line held at its I/Q code, each edge from a quarter UI inside that
+       code (steps of 4 and two refinements). The window of all four
+       samplers is where the two overlap, in I codes. The pair is centred in
+       it and moved by whole UIs until its middle is within half a UI of
+       code 256. edge_sel is then set (section 6) and checked on 4 words of
+       PRBS-7. Last, each line finds the left edges of its own window below
+       and above its code (section 5), the lower one with LOW and the upper
+       one with HIGH (section 3.4), four words a point, in steps of 4 with
+       two refinements. The upper search starts 24 codes above the lower
+       edge and a UI of the CPU step and goes down from a clean start or up
+       from a flagged one. Each line's offset between its edges is then
+       kept.
+     - an edge not found, the two windows apart, or errors with both
+       edge_sel values
+     - 1456
    * - ALIGN (6)
      - marker blocks, then DATA
      - Word alignment as in section 3.3. The far transmitter then sends

@@ -53,6 +53,7 @@ JUMP_REACH         = package_constant("JUMP_REACH")
 FRACTION_BITS      = package_constant("UI_FRACTION_BITS")
 DESKEW_STEP        = 4       # coarse step of a line's own edge search at deskew
 DESKEW_REACH       = 16      # its steps
+WINDOW_STEPS       = 32      # its steps from a quarter UI inside to a window edge
 DUTY_BELOW         = 12
 
 
@@ -824,27 +825,41 @@ def program():
     p.alu("SUB", "S", "Q", "I")
     p.copy("T", "I")
 
-    for edge in ("left", "right"):
-        store = "WI" if edge == "left" else "WQ"
-        rising = edge == "left"
-        p.flag("G", 1)
-        if rising:
-            p.alu("SUB", "I", "T", "CPU", shift=2)
-        else:
-            p.alu("ADD", "I", "T", "CPU", shift=2)
-        p.alu("ADD", "Q", "I", "S")
-        p.measure("ERR", 0xF, 2, long=True)
-        p.flag("F", "P")
+    # Each line's window is searched on its own with LOW, the other line held
+    # at its I/Q code. Moved together on ERR, the lines show an edge only on
+    # the one or two codes between two eyes, where a sampler errs on a few
+    # percent of its bits, so a step can pass into the next eye.
+    for line, mask, lower, upper in (("I", 0x5, "WI", "WQ"), ("Q", 0xA, "EQ0", "EQ1")):
+        for store in (lower, upper):
+            rising = store == lower
+            p.flag("G", 1)
+            p.copy("I", "T")
+            p.alu("ADD", "Q", "T", "S")
+            p.alu("SUB" if rising else "ADD", line, line, "CPU", shift=2)
+            p.measure("LOW", mask, 2, long=True)
+            p.flag("F", "P")
 
-        # clean start: outwards to the first error; else inwards to clean
-        p.flag("G", "!P")
-        find(p, "I", "ERR", 0xF, 2, 2, 1, up=not rising, first=False, pair=True, long=False, steps=64)
-        p.copy(store, "I", when="G & !H")
-        p.alu("ADD", store, "B", imm=1 if rising else -1, when="G & H")
-        p.flag("G", "F")
-        find(p, "I", "ERR", 0xF, 2, 2, 1, up=rising, first=False, pair=True, long=False, steps=64)
-        p.fail(when="G & !H")
-        p.copy(store, "B", when="G & H")
+            # clean start: outwards to the first flagged code; else inwards to clean
+            p.flag("G", "!P")
+            find(p, line, "LOW", mask, 2, DESKEW_STEP, 2, up=not rising, first=False, long=False,
+                 steps=WINDOW_STEPS)
+            p.copy(store, line, when="G & !H")
+            p.alu("ADD", store, "B", imm=1 if rising else -1, when="G & H")
+            p.flag("G", "F")
+            find(p, line, "LOW", mask, 2, DESKEW_STEP, 2, up=rising, first=False, long=False,
+                 steps=WINDOW_STEPS)
+            p.fail(when="G & !H")
+            p.copy(store, "B", when="G & H")
+
+    # window of all four samplers in I codes, where both lines' windows overlap
+    p.alu("SUB", "EQ0", "EQ0", "S")
+    p.alu("SUB", "EQ1", "EQ1", "S")
+    p.alu("LT", "", "WI", "EQ0")
+    p.copy("WI", "EQ0", when="P")
+    p.alu("LT", "", "EQ1", "WQ")
+    p.copy("WQ", "EQ1", when="P")
+    p.alu("LT", "", "WI", "WQ")
+    p.fail(when="!P")
 
     # centre, then whole UIs towards the middle of the range
     p.flag("G", 1)

@@ -25,13 +25,13 @@ package wadiq_microcode_pkg;
           5'd6 : word = 51'h040017c100000;  //   6 REF = ZERO ADD 0
           5'd7 : word = 51'h0800100000001;  //   7 F = 1
           5'd8 : word = 51'h490417c768080;  //   8 parameters REF ONES 0x0 step 8 up
-          5'd9 : word = 51'h4400000001990;  //   9 call find
+          5'd9 : word = 51'h4400000001c30;  //   9 call find
           5'd10: word = 51'h04403fc100400;  //  10 B = ZERO ADD 64 if !H
           5'd11: word = 51'h040049c103ff0;  //  11 S = B ADD -1
           5'd12: word = 51'h040017c100000;  //  12 REF = ZERO ADD 0
           5'd13: word = 51'h0800100000000;  //  13 F = 0
           5'd14: word = 51'h490417c76c080;  //  14 parameters REF ZEROS 0x0 step 8 up
-          5'd15: word = 51'h4400000001990;  //  15 call find
+          5'd15: word = 51'h4400000001c30;  //  15 call find
           5'd16: word = 51'h0c40000000009;  //  16 FAIL 0 if !H
           5'd17: word = 51'h040031c100020;  //  17 A = B ADD 2
           5'd18: word = 51'h0400024c0c000;  //  18  = S LT A
@@ -40,14 +40,14 @@ package wadiq_microcode_pkg;
           5'd21: word = 51'h280007c000004;  //  21 port FORCE 0
           5'd22: word = 51'h2800008000000;  //  22 port SUM 0
           5'd23: word = 51'h280007c000001;  //  23 port MEAN 0
-          5'd24: word = 51'h2000000001979;  //  24 jump NOACT all_failed
+          5'd24: word = 51'h2000000001c19;  //  24 jump NOACT all_failed
           5'd25: word = 51'h1c00000000020;  //  25 step CPU
           5'd26: word = 51'h1400000000200;  //  26 request TOGGLE
           5'd27: word = 51'h1800000000040;  //  27 wait 4 words
           5'd28: word = 51'h0800180000001;  //  28 G = 1
           5'd29: word = 51'h040007c100000;  //  29 I = ZERO ADD 0
           5'd30: word = 51'h4a1407c920280;  //  30 parameters I SAMPLE 0x0 step 16 up
-          5'd31: word = 51'h4400000001990;  //  31 call find
+          5'd31: word = 51'h4400000001c30;  //  31 call find
           default: word = '0;
         endcase
       end
@@ -57,7 +57,7 @@ package wadiq_microcode_pkg;
           5'd1 : word = 51'h040047ce00000;  //  33 T = ZERO ADD B
           5'd2 : word = 51'h0400020100200;  //  34 I = T ADD 32
           5'd3 : word = 51'h4a1407c920280;  //  35 parameters I SAMPLE 0x0 step 16 up
-          5'd4 : word = 51'h4400000001990;  //  36 call find
+          5'd4 : word = 51'h4400000001c30;  //  36 call find
           5'd5 : word = 51'h0c40000000009;  //  37 FAIL 0 if !H
           5'd6 : word = 51'h040019d004000;  //  38 CPU = B SUB T
           5'd7 : word = 51'h040000c10c400;  //  39  = CPU LT 64
@@ -65,18 +65,18 @@ package wadiq_microcode_pkg;
           5'd9 : word = 51'h040000c111900;  //  41  = CPU GE 400
           5'd10: word = 51'h0c21000000009;  //  42 FAIL 0 if P
           5'd11: word = 51'h040027d000000;  //  43 WI = ZERO ADD T
-          5'd12: word = 51'h2000000001979;  //  44 jump NOACT all_failed
+          5'd12: word = 51'h2000000001c19;  //  44 jump NOACT all_failed
           5'd13: word = 51'h1c00000000030;  //  45 step DUTY
           5'd14: word = 51'h280007c000002;  //  46 port DINIT 0
           5'd15: word = 51'h0800180000001;  //  47 G = 1
           5'd16: word = 51'h0400010644000;  //  48 I = WI SUB CPU >> 2
           5'd17: word = 51'h491407c720100;  //  49 parameters I SAMPLE 0x0 step 8 up
-          5'd18: word = 51'h4400000001990;  //  50 call find
+          5'd18: word = 51'h4400000001c30;  //  50 call find
           5'd19: word = 51'h0800180000004;  //  51 G = H
           5'd20: word = 51'h040047ce00000;  //  52 T = ZERO ADD B
           5'd21: word = 51'h0508020644000;  //  53 I = T SUB CPU >> 2 if G
           5'd22: word = 51'h491407c720102;  //  54 parameters I SAMPLE 0x2 step 8 up
-          5'd23: word = 51'h4400000001990;  //  55 call find
+          5'd23: word = 51'h4400000001c30;  //  55 call find
           5'd24: word = 51'h0908180000004;  //  56 G = H if G
           5'd25: word = 51'h04004fce00000;  //  57 S = ZERO ADD B
           // duty_i
@@ -91,12 +91,12 @@ package wadiq_microcode_pkg;
       end
       5'd2: begin
         case (address[4:0])
-          5'd0 : word = 51'h4400000001990;  //  64 call find
+          5'd0 : word = 51'h4400000001c30;  //  64 call find
           5'd1 : word = 51'h0908180000004;  //  65 G = H if G
           5'd2 : word = 51'h050847ce00000;  //  66 T = ZERO ADD B if G
           5'd3 : word = 51'h0508024103f40;  //  67 I = S ADD -12 if G
           5'd4 : word = 51'h485407c2200c2;  //  68 parameters I SAMPLE 0x2 step 2 up
-          5'd5 : word = 51'h4400000001990;  //  69 call find
+          5'd5 : word = 51'h4400000001c30;  //  69 call find
           5'd6 : word = 51'h0908180000004;  //  70 G = H if G
           5'd7 : word = 51'h05084fce00000;  //  71 S = ZERO ADD B if G
           5'd8 : word = 51'h20000000003a0;  //  72 jump ALWAYS duty_i
@@ -106,12 +106,12 @@ package wadiq_microcode_pkg;
           5'd11: word = 51'h0800180000001;  //  75 G = 1
           5'd12: word = 51'h0400090644000;  //  76 Q = WI SUB CPU >> 2
           5'd13: word = 51'h49140fc720101;  //  77 parameters Q SAMPLE 0x1 step 8 up
-          5'd14: word = 51'h4400000001990;  //  78 call find
+          5'd14: word = 51'h4400000001c30;  //  78 call find
           5'd15: word = 51'h0800180000004;  //  79 G = H
           5'd16: word = 51'h040047ce00000;  //  80 T = ZERO ADD B
           5'd17: word = 51'h05080a0644000;  //  81 Q = T SUB CPU >> 2 if G
           5'd18: word = 51'h49140fc720103;  //  82 parameters Q SAMPLE 0x3 step 8 up
-          5'd19: word = 51'h4400000001990;  //  83 call find
+          5'd19: word = 51'h4400000001c30;  //  83 call find
           5'd20: word = 51'h0908180000004;  //  84 G = H if G
           5'd21: word = 51'h04004fce00000;  //  85 S = ZERO ADD B
           // duty_q
@@ -121,7 +121,7 @@ package wadiq_microcode_pkg;
           5'd25: word = 51'h2000000000655;  //  89 jump DONE duty_q_done
           5'd26: word = 51'h05080a0103f40;  //  90 Q = T ADD -12 if G
           5'd27: word = 51'h48540fc2200c1;  //  91 parameters Q SAMPLE 0x1 step 2 up
-          5'd28: word = 51'h4400000001990;  //  92 call find
+          5'd28: word = 51'h4400000001c30;  //  92 call find
           5'd29: word = 51'h0908180000004;  //  93 G = H if G
           5'd30: word = 51'h050847ce00000;  //  94 T = ZERO ADD B if G
           5'd31: word = 51'h05080a4103f40;  //  95 Q = S ADD -12 if G
@@ -131,7 +131,7 @@ package wadiq_microcode_pkg;
       5'd3: begin
         case (address[4:0])
           5'd0 : word = 51'h48540fc2200c3;  //  96 parameters Q SAMPLE 0x3 step 2 up
-          5'd1 : word = 51'h4400000001990;  //  97 call find
+          5'd1 : word = 51'h4400000001c30;  //  97 call find
           5'd2 : word = 51'h0908180000004;  //  98 G = H if G
           5'd3 : word = 51'h05084fce00000;  //  99 S = ZERO ADD B if G
           5'd4 : word = 51'h2000000000560;  // 100 jump ALWAYS duty_q
@@ -141,7 +141,7 @@ package wadiq_microcode_pkg;
           5'd7 : word = 51'h0800180000001;  // 103 G = 1
           5'd8 : word = 51'h040047c100005;  // 104 T = ZERO ADD trim
           5'd9 : word = 51'h040037c600000;  // 105 A = ZERO ADD CPU
-          5'd10: word = 51'h4400000002180;  // 106 call fraction
+          5'd10: word = 51'h4400000002420;  // 106 call fraction
           5'd11: word = 51'h040057ce00000;  // 107 U = ZERO ADD B
           5'd12: word = 51'h0400410620000;  // 108 T = WI ADD CPU >> 1
           5'd13: word = 51'h04004fc101000;  // 109 S = ZERO ADD 256
@@ -187,14 +187,14 @@ package wadiq_microcode_pkg;
           5'd15: word = 51'h0508000103e80;  // 143 I = I ADD -24 if G
           5'd16: word = 51'h0908100000000;  // 144 F = 0 if G
           5'd17: word = 51'h490407c720080;  // 145 parameters I SAMPLE 0x0 step 8 up
-          5'd18: word = 51'h4400000001990;  // 146 call find
+          5'd18: word = 51'h4400000001c30;  // 146 call find
           5'd19: word = 51'h0d48000000009;  // 147 FAIL 0 if G & !H
           5'd20: word = 51'h05084fce00000;  // 148 S = ZERO ADD B if G
           5'd21: word = 51'h0508024600000;  // 149 I = S ADD CPU if G
           5'd22: word = 51'h0508000103e00;  // 150 I = I ADD -32 if G
           5'd23: word = 51'h0908100000001;  // 151 F = 1 if G
           5'd24: word = 51'h490407c7200c0;  // 152 parameters I SAMPLE 0x0 step 8 up
-          5'd25: word = 51'h4400000001990;  // 153 call find
+          5'd25: word = 51'h4400000001c30;  // 153 call find
           5'd26: word = 51'h0d48000000009;  // 154 FAIL 0 if G & !H
           5'd27: word = 51'h050839c103ff0;  // 155 B = B ADD -1 if G
           5'd28: word = 51'h0508024e08000;  // 156 I = S AVG B if G
@@ -214,7 +214,7 @@ package wadiq_microcode_pkg;
           5'd5 : word = 51'h0508084103f80;  // 165 Q = Q ADD -8 if G
           5'd6 : word = 51'h0908100000000;  // 166 F = 0 if G
           5'd7 : word = 51'h49040fc720181;  // 167 parameters Q SAMPLE 0x1 step 8 up
-          5'd8 : word = 51'h4400000001990;  // 168 call find
+          5'd8 : word = 51'h4400000001c30;  // 168 call find
           5'd9 : word = 51'h0d48000000009;  // 169 FAIL 0 if G & !H
           5'd10: word = 51'h050831c004000;  // 170 A = B SUB I if G
           5'd11: word = 51'h0508318620000;  // 171 A = A ADD CPU >> 1 if G
@@ -227,7 +227,7 @@ package wadiq_microcode_pkg;
           5'd18: word = 51'h0508084103e00;  // 178 Q = Q ADD -32 if G
           5'd19: word = 51'h0908100000001;  // 179 F = 1 if G
           5'd20: word = 51'h49040fc7200c1;  // 180 parameters Q SAMPLE 0x1 step 8 up
-          5'd21: word = 51'h4400000001990;  // 181 call find
+          5'd21: word = 51'h4400000001c30;  // 181 call find
           5'd22: word = 51'h0d48000000009;  // 182 FAIL 0 if G & !H
           5'd23: word = 51'h050839c103ff0;  // 183 B = B ADD -1 if G
           5'd24: word = 51'h05080a4e08000;  // 184 Q = S AVG B if G
@@ -247,628 +247,675 @@ package wadiq_microcode_pkg;
           5'd1 : word = 51'h2000100000813;  // 193 jump LOOP iq_round
           5'd2 : word = 51'h040001410c030;  // 194  = WQ LT 3
           5'd3 : word = 51'h0c21000000009;  // 195 FAIL 0 if P
-          5'd4 : word = 51'h2000000001979;  // 196 jump NOACT all_failed
+          5'd4 : word = 51'h2000000001c19;  // 196 jump NOACT all_failed
           5'd5 : word = 51'h1c00000000050;  // 197 step DESKEW
           5'd6 : word = 51'h1400000000400;  // 198 request PRBS
           5'd7 : word = 51'h1800000000040;  // 199 wait 4 words
           5'd8 : word = 51'h0400484004000;  // 200 S = Q SUB I
           5'd9 : word = 51'h040047c000000;  // 201 T = ZERO ADD I
           5'd10: word = 51'h0800180000001;  // 202 G = 1
-          5'd11: word = 51'h0400020644000;  // 203 I = T SUB CPU >> 2
-          5'd12: word = 51'h0400081200000;  // 204 Q = I ADD S
-          5'd13: word = 51'h100000012400f;  // 205 measure ERR 0xf over 2 words
-          5'd14: word = 51'h0800100000002;  // 206 F = P
-          5'd15: word = 51'h0800180000003;  // 207 G = !P
-          5'd16: word = 51'h484807c22440f;  // 208 parameters I ERR 0xf step 2 down
-          5'd17: word = 51'h4400000001990;  // 209 call find
-          5'd18: word = 51'h054827c000000;  // 210 WI = ZERO ADD I if G & !H
-          5'd19: word = 51'h054a21c100010;  // 211 WI = B ADD 1 if G & H
-          5'd20: word = 51'h0800180000005;  // 212 G = F
-          5'd21: word = 51'h484c07c22440f;  // 213 parameters I ERR 0xf step 2 up
-          5'd22: word = 51'h4400000001990;  // 214 call find
-          5'd23: word = 51'h0d48000000009;  // 215 FAIL 0 if G & !H
-          5'd24: word = 51'h054a27ce00000;  // 216 WI = ZERO ADD B if G & H
-          5'd25: word = 51'h0800180000001;  // 217 G = 1
-          5'd26: word = 51'h0400020640000;  // 218 I = T ADD CPU >> 2
-          5'd27: word = 51'h0400081200000;  // 219 Q = I ADD S
-          5'd28: word = 51'h100000012400f;  // 220 measure ERR 0xf over 2 words
-          5'd29: word = 51'h0800100000002;  // 221 F = P
-          5'd30: word = 51'h0800180000003;  // 222 G = !P
-          5'd31: word = 51'h484c07c22440f;  // 223 parameters I ERR 0xf step 2 up
+          5'd11: word = 51'h040007d000000;  // 203 I = ZERO ADD T
+          5'd12: word = 51'h04000a1200000;  // 204 Q = T ADD S
+          5'd13: word = 51'h0400000644000;  // 205 I = I SUB CPU >> 2
+          5'd14: word = 51'h1000000134005;  // 206 measure LOW 0x5 over 2 words
+          5'd15: word = 51'h0800100000002;  // 207 F = P
+          5'd16: word = 51'h0800180000003;  // 208 G = !P
+          5'd17: word = 51'h488007c434205;  // 209 parameters I LOW 0x5 step 4 down
+          5'd18: word = 51'h4400000001c30;  // 210 call find
+          5'd19: word = 51'h054827c000000;  // 211 WI = ZERO ADD I if G & !H
+          5'd20: word = 51'h054a21c100010;  // 212 WI = B ADD 1 if G & H
+          5'd21: word = 51'h0800180000005;  // 213 G = F
+          5'd22: word = 51'h488407c434205;  // 214 parameters I LOW 0x5 step 4 up
+          5'd23: word = 51'h4400000001c30;  // 215 call find
+          5'd24: word = 51'h0d48000000009;  // 216 FAIL 0 if G & !H
+          5'd25: word = 51'h054a27ce00000;  // 217 WI = ZERO ADD B if G & H
+          5'd26: word = 51'h0800180000001;  // 218 G = 1
+          5'd27: word = 51'h040007d000000;  // 219 I = ZERO ADD T
+          5'd28: word = 51'h04000a1200000;  // 220 Q = T ADD S
+          5'd29: word = 51'h0400000640000;  // 221 I = I ADD CPU >> 2
+          5'd30: word = 51'h1000000134005;  // 222 measure LOW 0x5 over 2 words
+          5'd31: word = 51'h0800100000002;  // 223 F = P
           default: word = '0;
         endcase
       end
       5'd7: begin
         case (address[4:0])
-          5'd0 : word = 51'h4400000001990;  // 224 call find
-          5'd1 : word = 51'h05482fc000000;  // 225 WQ = ZERO ADD I if G & !H
-          5'd2 : word = 51'h054a29c103ff0;  // 226 WQ = B ADD -1 if G & H
-          5'd3 : word = 51'h0800180000005;  // 227 G = F
-          5'd4 : word = 51'h484807c22440f;  // 228 parameters I ERR 0xf step 2 down
-          5'd5 : word = 51'h4400000001990;  // 229 call find
-          5'd6 : word = 51'h0d48000000009;  // 230 FAIL 0 if G & !H
-          5'd7 : word = 51'h054a2fce00000;  // 231 WQ = ZERO ADD B if G & H
-          5'd8 : word = 51'h0800180000001;  // 232 G = 1
-          5'd9 : word = 51'h0400410a08000;  // 233 T = WI AVG WQ
-          5'd10: word = 51'h0400214804000;  // 234 WI = WQ SUB WI
-          5'd11: word = 51'h2400100000020;  // 235 loop2 = 2
-          // deskew_middle
-          5'd12: word = 51'h0400321220000;  // 236 A = T ADD S >> 1
-          5'd13: word = 51'h04003fc101000;  // 237 B = ZERO ADD 256
-          5'd14: word = 51'h040039c624000;  // 238 B = B SUB CPU >> 1
-          5'd15: word = 51'h0400018e0c000;  // 239  = A LT B
-          5'd16: word = 51'h0421420600000;  // 240 T = T ADD CPU if P
-          5'd17: word = 51'h0400321220000;  // 241 A = T ADD S >> 1
-          5'd18: word = 51'h04003fc101000;  // 242 B = ZERO ADD 256
-          5'd19: word = 51'h040039c620000;  // 243 B = B ADD CPU >> 1
-          5'd20: word = 51'h0400018e10000;  // 244  = A GE B
-          5'd21: word = 51'h0421420604000;  // 245 T = T SUB CPU if P
-          5'd22: word = 51'h2000100000ec3;  // 246 jump LOOP deskew_middle
-          5'd23: word = 51'h040027c840000;  // 247 WI = ZERO ADD WI >> 2
-          5'd24: word = 51'h0800080000000;  // 248 H = 0
-          5'd25: word = 51'h280007c000024;  // 249 port FORCE 2
+          5'd0 : word = 51'h0800180000003;  // 224 G = !P
+          5'd1 : word = 51'h488407c434205;  // 225 parameters I LOW 0x5 step 4 up
+          5'd2 : word = 51'h4400000001c30;  // 226 call find
+          5'd3 : word = 51'h05482fc000000;  // 227 WQ = ZERO ADD I if G & !H
+          5'd4 : word = 51'h054a29c103ff0;  // 228 WQ = B ADD -1 if G & H
+          5'd5 : word = 51'h0800180000005;  // 229 G = F
+          5'd6 : word = 51'h488007c434205;  // 230 parameters I LOW 0x5 step 4 down
+          5'd7 : word = 51'h4400000001c30;  // 231 call find
+          5'd8 : word = 51'h0d48000000009;  // 232 FAIL 0 if G & !H
+          5'd9 : word = 51'h054a2fce00000;  // 233 WQ = ZERO ADD B if G & H
+          5'd10: word = 51'h0800180000001;  // 234 G = 1
+          5'd11: word = 51'h040007d000000;  // 235 I = ZERO ADD T
+          5'd12: word = 51'h04000a1200000;  // 236 Q = T ADD S
+          5'd13: word = 51'h0400084644000;  // 237 Q = Q SUB CPU >> 2
+          5'd14: word = 51'h100000013400a;  // 238 measure LOW 0xa over 2 words
+          5'd15: word = 51'h0800100000002;  // 239 F = P
+          5'd16: word = 51'h0800180000003;  // 240 G = !P
+          5'd17: word = 51'h48800fc43420a;  // 241 parameters Q LOW 0xa step 4 down
+          5'd18: word = 51'h4400000001c30;  // 242 call find
+          5'd19: word = 51'h05485fc200000;  // 243 EQ0 = ZERO ADD Q if G & !H
+          5'd20: word = 51'h054a59c100010;  // 244 EQ0 = B ADD 1 if G & H
+          5'd21: word = 51'h0800180000005;  // 245 G = F
+          5'd22: word = 51'h48840fc43420a;  // 246 parameters Q LOW 0xa step 4 up
+          5'd23: word = 51'h4400000001c30;  // 247 call find
+          5'd24: word = 51'h0d48000000009;  // 248 FAIL 0 if G & !H
+          5'd25: word = 51'h054a5fce00000;  // 249 EQ0 = ZERO ADD B if G & H
           5'd26: word = 51'h0800180000001;  // 250 G = 1
-          5'd27: word = 51'h0908100000000;  // 251 F = 0 if G
-          5'd28: word = 51'h05082a0604000;  // 252 WQ = T SUB CPU if G
-          5'd29: word = 51'h2400100000030;  // 253 loop2 = 3
-          // edge_column_0
-          5'd30: word = 51'h0508294804000;  // 254 WQ = WQ SUB WI if G
-          5'd31: word = 51'h0508294824000;  // 255 WQ = WQ SUB WI >> 1 if G
+          5'd27: word = 51'h040007d000000;  // 251 I = ZERO ADD T
+          5'd28: word = 51'h04000a1200000;  // 252 Q = T ADD S
+          5'd29: word = 51'h0400084640000;  // 253 Q = Q ADD CPU >> 2
+          5'd30: word = 51'h100000013400a;  // 254 measure LOW 0xa over 2 words
+          5'd31: word = 51'h0800100000002;  // 255 F = P
           default: word = '0;
         endcase
       end
       5'd8: begin
         case (address[4:0])
-          5'd0 : word = 51'h2400180000040;  // 256 loop3 = 4
-          // edge_point_0
-          5'd1 : word = 51'h0800200000000;  // 257 V = 0
-          5'd2 : word = 51'h050807ca00000;  // 258 I = ZERO ADD WQ if G
-          5'd3 : word = 51'h0508081200000;  // 259 Q = I ADD S if G
-          5'd4 : word = 51'h100000012400f;  // 260 measure ERR 0xf over 2 words
-          5'd5 : word = 51'h0a10000000000;  // 261 P = 0 if V
-          5'd6 : word = 51'h056937c000000;  // 262 A = ZERO ADD I if G & P & !H
-          5'd7 : word = 51'h05293fc000000;  // 263 B = ZERO ADD I if G & P
-          5'd8 : word = 51'h0929080000001;  // 264 H = 1 if G & P
-          5'd9 : word = 51'h0508294800000;  // 265 WQ = WQ ADD WI if G
-          5'd10: word = 51'h2000180001013;  // 266 jump LOOP edge_point_0
-          5'd11: word = 51'h0508294804000;  // 267 WQ = WQ SUB WI if G
-          5'd12: word = 51'h0508294804000;  // 268 WQ = WQ SUB WI if G
-          5'd13: word = 51'h0508294824000;  // 269 WQ = WQ SUB WI >> 1 if G
-          5'd14: word = 51'h0508294600000;  // 270 WQ = WQ ADD CPU if G
-          5'd15: word = 51'h2000100000fe3;  // 271 jump LOOP edge_column_0
-          5'd16: word = 51'h280007c000034;  // 272 port FORCE 3
-          5'd17: word = 51'h0800180000008;  // 273 G = !H
-          5'd18: word = 51'h0908100000001;  // 274 F = 1 if G
-          5'd19: word = 51'h05082a0604000;  // 275 WQ = T SUB CPU if G
-          5'd20: word = 51'h2400100000030;  // 276 loop2 = 3
-          // edge_column_1
-          5'd21: word = 51'h0508294804000;  // 277 WQ = WQ SUB WI if G
-          5'd22: word = 51'h0508294824000;  // 278 WQ = WQ SUB WI >> 1 if G
-          5'd23: word = 51'h2400180000040;  // 279 loop3 = 4
-          // edge_point_1
-          5'd24: word = 51'h0800200000000;  // 280 V = 0
-          5'd25: word = 51'h050807ca00000;  // 281 I = ZERO ADD WQ if G
-          5'd26: word = 51'h0508081200000;  // 282 Q = I ADD S if G
-          5'd27: word = 51'h100000012400f;  // 283 measure ERR 0xf over 2 words
-          5'd28: word = 51'h0a10000000000;  // 284 P = 0 if V
-          5'd29: word = 51'h056937c000000;  // 285 A = ZERO ADD I if G & P & !H
-          5'd30: word = 51'h05293fc000000;  // 286 B = ZERO ADD I if G & P
-          5'd31: word = 51'h0929080000001;  // 287 H = 1 if G & P
+          5'd0 : word = 51'h0800180000003;  // 256 G = !P
+          5'd1 : word = 51'h48840fc43420a;  // 257 parameters Q LOW 0xa step 4 up
+          5'd2 : word = 51'h4400000001c30;  // 258 call find
+          5'd3 : word = 51'h054867c200000;  // 259 EQ1 = ZERO ADD Q if G & !H
+          5'd4 : word = 51'h054a61c103ff0;  // 260 EQ1 = B ADD -1 if G & H
+          5'd5 : word = 51'h0800180000005;  // 261 G = F
+          5'd6 : word = 51'h48800fc43420a;  // 262 parameters Q LOW 0xa step 4 down
+          5'd7 : word = 51'h4400000001c30;  // 263 call find
+          5'd8 : word = 51'h0d48000000009;  // 264 FAIL 0 if G & !H
+          5'd9 : word = 51'h054a67ce00000;  // 265 EQ1 = ZERO ADD B if G & H
+          5'd10: word = 51'h04005ad204000;  // 266 EQ0 = EQ0 SUB S
+          5'd11: word = 51'h0400631204000;  // 267 EQ1 = EQ1 SUB S
+          5'd12: word = 51'h040001160c000;  // 268  = WI LT EQ0
+          5'd13: word = 51'h042127d600000;  // 269 WI = ZERO ADD EQ0 if P
+          5'd14: word = 51'h0400030a0c000;  // 270  = EQ1 LT WQ
+          5'd15: word = 51'h04212fd800000;  // 271 WQ = ZERO ADD EQ1 if P
+          5'd16: word = 51'h0400010a0c000;  // 272  = WI LT WQ
+          5'd17: word = 51'h0c20000000009;  // 273 FAIL 0 if !P
+          5'd18: word = 51'h0800180000001;  // 274 G = 1
+          5'd19: word = 51'h0400410a08000;  // 275 T = WI AVG WQ
+          5'd20: word = 51'h0400214804000;  // 276 WI = WQ SUB WI
+          5'd21: word = 51'h2400100000020;  // 277 loop2 = 2
+          // deskew_middle
+          5'd22: word = 51'h0400321220000;  // 278 A = T ADD S >> 1
+          5'd23: word = 51'h04003fc101000;  // 279 B = ZERO ADD 256
+          5'd24: word = 51'h040039c624000;  // 280 B = B SUB CPU >> 1
+          5'd25: word = 51'h0400018e0c000;  // 281  = A LT B
+          5'd26: word = 51'h0421420600000;  // 282 T = T ADD CPU if P
+          5'd27: word = 51'h0400321220000;  // 283 A = T ADD S >> 1
+          5'd28: word = 51'h04003fc101000;  // 284 B = ZERO ADD 256
+          5'd29: word = 51'h040039c620000;  // 285 B = B ADD CPU >> 1
+          5'd30: word = 51'h0400018e10000;  // 286  = A GE B
+          5'd31: word = 51'h0421420604000;  // 287 T = T SUB CPU if P
           default: word = '0;
         endcase
       end
       5'd9: begin
         case (address[4:0])
-          5'd0 : word = 51'h0508294800000;  // 288 WQ = WQ ADD WI if G
-          5'd1 : word = 51'h2000180001183;  // 289 jump LOOP edge_point_1
-          5'd2 : word = 51'h0508294804000;  // 290 WQ = WQ SUB WI if G
-          5'd3 : word = 51'h0508294804000;  // 291 WQ = WQ SUB WI if G
-          5'd4 : word = 51'h0508294824000;  // 292 WQ = WQ SUB WI >> 1 if G
-          5'd5 : word = 51'h0508294600000;  // 293 WQ = WQ ADD CPU if G
-          5'd6 : word = 51'h2000100001153;  // 294 jump LOOP edge_column_1
-          5'd7 : word = 51'h280007c000004;  // 295 port FORCE 0
-          5'd8 : word = 51'h0840100000000;  // 296 F = 0 if !H
-          5'd9 : word = 51'h0400318e08000;  // 297 A = A AVG B
-          5'd10: word = 51'h0400319004000;  // 298 A = A SUB T
-          5'd11: word = 51'h0c80000000000;  // 299 QSET 0 if !F
-          5'd12: word = 51'h0c84000000020;  // 300 QSET 2 if F
-          5'd13: word = 51'h04003fc604000;  // 301 B = ZERO SUB CPU
-          5'd14: word = 51'h0442018e10000;  // 302  = A GE B if H
-          5'd15: word = 51'h0c63000000001;  // 303 QINC 0 if H & P
-          5'd16: word = 51'h044201be10000;  // 304  = A GE ZERO if H
-          5'd17: word = 51'h0c63000000001;  // 305 QINC 0 if H & P
-          5'd18: word = 51'h0442018610000;  // 306  = A GE CPU if H
-          5'd19: word = 51'h0c63000000001;  // 307 QINC 0 if H & P
-          5'd20: word = 51'h040007d000000;  // 308 I = ZERO ADD T
-          5'd21: word = 51'h04000a1200000;  // 309 Q = T ADD S
-          5'd22: word = 51'h100000014400f;  // 310 measure ERR 0xf over 4 words
-          5'd23: word = 51'h0c21000000003;  // 311 QTOG 0 if P
-          5'd24: word = 51'h100008014400f;  // 312 measure ERR 0xf over 4 words
-          5'd25: word = 51'h0c21000000009;  // 313 FAIL 0 if P
-          5'd26: word = 51'h04002fc200000;  // 314 WQ = ZERO ADD Q
-          5'd27: word = 51'h0800180000001;  // 315 G = 1
-          5'd28: word = 51'h0400020804000;  // 316 I = T SUB WI
-          5'd29: word = 51'h0400000804000;  // 317 I = I SUB WI
-          5'd30: word = 51'h0400000100080;  // 318 I = I ADD 8
-          5'd31: word = 51'h489007c454105;  // 319 parameters I LOW 0x5 step 4 down
+          5'd0 : word = 51'h2000100001163;  // 288 jump LOOP deskew_middle
+          5'd1 : word = 51'h040027c840000;  // 289 WI = ZERO ADD WI >> 2
+          5'd2 : word = 51'h0800080000000;  // 290 H = 0
+          5'd3 : word = 51'h280007c000024;  // 291 port FORCE 2
+          5'd4 : word = 51'h0800180000001;  // 292 G = 1
+          5'd5 : word = 51'h0908100000000;  // 293 F = 0 if G
+          5'd6 : word = 51'h05082a0604000;  // 294 WQ = T SUB CPU if G
+          5'd7 : word = 51'h2400100000030;  // 295 loop2 = 3
+          // edge_column_0
+          5'd8 : word = 51'h0508294804000;  // 296 WQ = WQ SUB WI if G
+          5'd9 : word = 51'h0508294824000;  // 297 WQ = WQ SUB WI >> 1 if G
+          5'd10: word = 51'h2400180000040;  // 298 loop3 = 4
+          // edge_point_0
+          5'd11: word = 51'h0800200000000;  // 299 V = 0
+          5'd12: word = 51'h050807ca00000;  // 300 I = ZERO ADD WQ if G
+          5'd13: word = 51'h0508081200000;  // 301 Q = I ADD S if G
+          5'd14: word = 51'h100000012400f;  // 302 measure ERR 0xf over 2 words
+          5'd15: word = 51'h0a10000000000;  // 303 P = 0 if V
+          5'd16: word = 51'h056937c000000;  // 304 A = ZERO ADD I if G & P & !H
+          5'd17: word = 51'h05293fc000000;  // 305 B = ZERO ADD I if G & P
+          5'd18: word = 51'h0929080000001;  // 306 H = 1 if G & P
+          5'd19: word = 51'h0508294800000;  // 307 WQ = WQ ADD WI if G
+          5'd20: word = 51'h20001800012b3;  // 308 jump LOOP edge_point_0
+          5'd21: word = 51'h0508294804000;  // 309 WQ = WQ SUB WI if G
+          5'd22: word = 51'h0508294804000;  // 310 WQ = WQ SUB WI if G
+          5'd23: word = 51'h0508294824000;  // 311 WQ = WQ SUB WI >> 1 if G
+          5'd24: word = 51'h0508294600000;  // 312 WQ = WQ ADD CPU if G
+          5'd25: word = 51'h2000100001283;  // 313 jump LOOP edge_column_0
+          5'd26: word = 51'h280007c000034;  // 314 port FORCE 3
+          5'd27: word = 51'h0800180000008;  // 315 G = !H
+          5'd28: word = 51'h0908100000001;  // 316 F = 1 if G
+          5'd29: word = 51'h05082a0604000;  // 317 WQ = T SUB CPU if G
+          5'd30: word = 51'h2400100000030;  // 318 loop2 = 3
+          // edge_column_1
+          5'd31: word = 51'h0508294804000;  // 319 WQ = WQ SUB WI if G
           default: word = '0;
         endcase
       end
       5'd10: begin
         case (address[4:0])
-          5'd0 : word = 51'h4400000001990;  // 320 call find
-          5'd1 : word = 51'h0c40000000009;  // 321 FAIL 0 if !H
-          5'd2 : word = 51'h0c84000000009;  // 322 FAIL 0 if F
-          5'd3 : word = 51'h040049c100010;  // 323 S = B ADD 1
-          5'd4 : word = 51'h0800180000001;  // 324 G = 1
-          5'd5 : word = 51'h0400024600000;  // 325 I = S ADD CPU
-          5'd6 : word = 51'h0400000100180;  // 326 I = I ADD 24
-          5'd7 : word = 51'h1000000158005;  // 327 measure HIGH 0x5 over 4 words
-          5'd8 : word = 51'h0800100000002;  // 328 F = P
-          5'd9 : word = 51'h0800180000003;  // 329 G = !P
-          5'd10: word = 51'h488007c458105;  // 330 parameters I HIGH 0x5 step 4 down
-          5'd11: word = 51'h4400000001990;  // 331 call find
-          5'd12: word = 51'h0d48000000009;  // 332 FAIL 0 if G & !H
-          5'd13: word = 51'h054a51c100010;  // 333 U = B ADD 1 if G & H
-          5'd14: word = 51'h0800180000005;  // 334 G = F
-          5'd15: word = 51'h488407c458105;  // 335 parameters I HIGH 0x5 step 4 up
-          5'd16: word = 51'h4400000001990;  // 336 call find
-          5'd17: word = 51'h0d48000000009;  // 337 FAIL 0 if G & !H
-          5'd18: word = 51'h054a57ce00000;  // 338 U = ZERO ADD B if G & H
-          5'd19: word = 51'h040007d000000;  // 339 I = ZERO ADD T
-          5'd20: word = 51'h0e10000000009;  // 340 FAIL 0 if V
-          5'd21: word = 51'h0800180000001;  // 341 G = 1
-          5'd22: word = 51'h0400094804000;  // 342 Q = WQ SUB WI
-          5'd23: word = 51'h0400084804000;  // 343 Q = Q SUB WI
-          5'd24: word = 51'h0400084100080;  // 344 Q = Q ADD 8
-          5'd25: word = 51'h48900fc45410a;  // 345 parameters Q LOW 0xa step 4 down
-          5'd26: word = 51'h4400000001990;  // 346 call find
-          5'd27: word = 51'h0c40000000009;  // 347 FAIL 0 if !H
-          5'd28: word = 51'h0c84000000009;  // 348 FAIL 0 if F
-          5'd29: word = 51'h040059c100010;  // 349 EQ0 = B ADD 1
-          5'd30: word = 51'h0800180000001;  // 350 G = 1
-          5'd31: word = 51'h04000ac600000;  // 351 Q = EQ0 ADD CPU
+          5'd0 : word = 51'h0508294824000;  // 320 WQ = WQ SUB WI >> 1 if G
+          5'd1 : word = 51'h2400180000040;  // 321 loop3 = 4
+          // edge_point_1
+          5'd2 : word = 51'h0800200000000;  // 322 V = 0
+          5'd3 : word = 51'h050807ca00000;  // 323 I = ZERO ADD WQ if G
+          5'd4 : word = 51'h0508081200000;  // 324 Q = I ADD S if G
+          5'd5 : word = 51'h100000012400f;  // 325 measure ERR 0xf over 2 words
+          5'd6 : word = 51'h0a10000000000;  // 326 P = 0 if V
+          5'd7 : word = 51'h056937c000000;  // 327 A = ZERO ADD I if G & P & !H
+          5'd8 : word = 51'h05293fc000000;  // 328 B = ZERO ADD I if G & P
+          5'd9 : word = 51'h0929080000001;  // 329 H = 1 if G & P
+          5'd10: word = 51'h0508294800000;  // 330 WQ = WQ ADD WI if G
+          5'd11: word = 51'h2000180001423;  // 331 jump LOOP edge_point_1
+          5'd12: word = 51'h0508294804000;  // 332 WQ = WQ SUB WI if G
+          5'd13: word = 51'h0508294804000;  // 333 WQ = WQ SUB WI if G
+          5'd14: word = 51'h0508294824000;  // 334 WQ = WQ SUB WI >> 1 if G
+          5'd15: word = 51'h0508294600000;  // 335 WQ = WQ ADD CPU if G
+          5'd16: word = 51'h20001000013f3;  // 336 jump LOOP edge_column_1
+          5'd17: word = 51'h280007c000004;  // 337 port FORCE 0
+          5'd18: word = 51'h0840100000000;  // 338 F = 0 if !H
+          5'd19: word = 51'h0400318e08000;  // 339 A = A AVG B
+          5'd20: word = 51'h0400319004000;  // 340 A = A SUB T
+          5'd21: word = 51'h0c80000000000;  // 341 QSET 0 if !F
+          5'd22: word = 51'h0c84000000020;  // 342 QSET 2 if F
+          5'd23: word = 51'h04003fc604000;  // 343 B = ZERO SUB CPU
+          5'd24: word = 51'h0442018e10000;  // 344  = A GE B if H
+          5'd25: word = 51'h0c63000000001;  // 345 QINC 0 if H & P
+          5'd26: word = 51'h044201be10000;  // 346  = A GE ZERO if H
+          5'd27: word = 51'h0c63000000001;  // 347 QINC 0 if H & P
+          5'd28: word = 51'h0442018610000;  // 348  = A GE CPU if H
+          5'd29: word = 51'h0c63000000001;  // 349 QINC 0 if H & P
+          5'd30: word = 51'h040007d000000;  // 350 I = ZERO ADD T
+          5'd31: word = 51'h04000a1200000;  // 351 Q = T ADD S
           default: word = '0;
         endcase
       end
       5'd11: begin
         case (address[4:0])
-          5'd0 : word = 51'h0400084100180;  // 352 Q = Q ADD 24
-          5'd1 : word = 51'h100000015800a;  // 353 measure HIGH 0xa over 4 words
-          5'd2 : word = 51'h0800100000002;  // 354 F = P
-          5'd3 : word = 51'h0800180000003;  // 355 G = !P
-          5'd4 : word = 51'h48800fc45810a;  // 356 parameters Q HIGH 0xa step 4 down
-          5'd5 : word = 51'h4400000001990;  // 357 call find
-          5'd6 : word = 51'h0d48000000009;  // 358 FAIL 0 if G & !H
-          5'd7 : word = 51'h054a61c100010;  // 359 EQ1 = B ADD 1 if G & H
-          5'd8 : word = 51'h0800180000005;  // 360 G = F
-          5'd9 : word = 51'h48840fc45810a;  // 361 parameters Q HIGH 0xa step 4 up
-          5'd10: word = 51'h4400000001990;  // 362 call find
-          5'd11: word = 51'h0d48000000009;  // 363 FAIL 0 if G & !H
-          5'd12: word = 51'h054a67ce00000;  // 364 EQ1 = ZERO ADD B if G & H
-          5'd13: word = 51'h04000fca00000;  // 365 Q = ZERO ADD WQ
-          5'd14: word = 51'h0e10000000009;  // 366 FAIL 0 if V
-          5'd15: word = 51'h483407c204010;  // 367 parameters I ERR 0x0 step 1 up
-          5'd16: word = 51'h44000000022c0;  // 368 call deskew_offset
-          5'd17: word = 51'h48360fc204010;  // 369 parameters Q ERR 0x0 step 1 up
-          5'd18: word = 51'h44000000022c0;  // 370 call deskew_offset
-          5'd19: word = 51'h04006fc100000;  // 371 J = ZERO ADD 0
-          5'd20: word = 51'h2000000001979;  // 372 jump NOACT all_failed
-          5'd21: word = 51'h1c00000000060;  // 373 step ALIGN
-          5'd22: word = 51'h1400000000500;  // 374 request ALIGN
-          5'd23: word = 51'h1800000000040;  // 375 wait 4 words
-          5'd24: word = 51'h2c00000000000;  // 376 align
-          5'd25: word = 51'h3000000000000;  // 377 dsync
-          5'd26: word = 51'h280007c000007;  // 378 port TRAINED 0
-          5'd27: word = 51'h1c00000000070;  // 379 step TRACK
-          // track
-          5'd28: word = 51'h3400000000000;  // 380 breq
-          5'd29: word = 51'h3800000000000;  // 381 bwait
-          5'd30: word = 51'h489007c204045;  // 382 parameters I ERR 0x5 step 4 down
-          5'd31: word = 51'h4400000002350;  // 383 call track_line
+          5'd0 : word = 51'h100000014400f;  // 352 measure ERR 0xf over 4 words
+          5'd1 : word = 51'h0c21000000003;  // 353 QTOG 0 if P
+          5'd2 : word = 51'h100008014400f;  // 354 measure ERR 0xf over 4 words
+          5'd3 : word = 51'h0c21000000009;  // 355 FAIL 0 if P
+          5'd4 : word = 51'h04002fc200000;  // 356 WQ = ZERO ADD Q
+          5'd5 : word = 51'h0800180000001;  // 357 G = 1
+          5'd6 : word = 51'h0400020804000;  // 358 I = T SUB WI
+          5'd7 : word = 51'h0400000804000;  // 359 I = I SUB WI
+          5'd8 : word = 51'h0400000100080;  // 360 I = I ADD 8
+          5'd9 : word = 51'h489007c454105;  // 361 parameters I LOW 0x5 step 4 down
+          5'd10: word = 51'h4400000001c30;  // 362 call find
+          5'd11: word = 51'h0c40000000009;  // 363 FAIL 0 if !H
+          5'd12: word = 51'h0c84000000009;  // 364 FAIL 0 if F
+          5'd13: word = 51'h040049c100010;  // 365 S = B ADD 1
+          5'd14: word = 51'h0800180000001;  // 366 G = 1
+          5'd15: word = 51'h0400024600000;  // 367 I = S ADD CPU
+          5'd16: word = 51'h0400000100180;  // 368 I = I ADD 24
+          5'd17: word = 51'h1000000158005;  // 369 measure HIGH 0x5 over 4 words
+          5'd18: word = 51'h0800100000002;  // 370 F = P
+          5'd19: word = 51'h0800180000003;  // 371 G = !P
+          5'd20: word = 51'h488007c458105;  // 372 parameters I HIGH 0x5 step 4 down
+          5'd21: word = 51'h4400000001c30;  // 373 call find
+          5'd22: word = 51'h0d48000000009;  // 374 FAIL 0 if G & !H
+          5'd23: word = 51'h054a51c100010;  // 375 U = B ADD 1 if G & H
+          5'd24: word = 51'h0800180000005;  // 376 G = F
+          5'd25: word = 51'h488407c458105;  // 377 parameters I HIGH 0x5 step 4 up
+          5'd26: word = 51'h4400000001c30;  // 378 call find
+          5'd27: word = 51'h0d48000000009;  // 379 FAIL 0 if G & !H
+          5'd28: word = 51'h054a57ce00000;  // 380 U = ZERO ADD B if G & H
+          5'd29: word = 51'h040007d000000;  // 381 I = ZERO ADD T
+          5'd30: word = 51'h0e10000000009;  // 382 FAIL 0 if V
+          5'd31: word = 51'h0800180000001;  // 383 G = 1
           default: word = '0;
         endcase
       end
       5'd12: begin
         case (address[4:0])
-          // track_q
-          5'd0 : word = 51'h3400000000000;  // 384 breq
-          5'd1 : word = 51'h3800000000000;  // 385 bwait
-          5'd2 : word = 51'h48920fc20404a;  // 386 parameters Q ERR 0xa step 4 down
-          5'd3 : word = 51'h4400000002350;  // 387 call track_line
-          5'd4 : word = 51'h20000000017c0;  // 388 jump ALWAYS track
-          // track_late
-          5'd5 : word = 51'h04008fd000000;  // 389 LINE = ZERO ADD T
-          5'd6 : word = 51'h0c0000000003c;  // 390 HSRCH 3
-          5'd7 : word = 51'h20000000018ab;  // 391 jump QLINE track_late_q
-          5'd8 : word = 51'h0400034114000;  // 392  = J BIT 0
-          5'd9 : word = 51'h0c2100000000b;  // 393 ETOG 0 if P
-          // track_late_q
-          5'd10: word = 51'h04006fc100000;  // 394 J = ZERO ADD 0
-          5'd11: word = 51'h0800180000001;  // 395 G = 1
-          5'd12: word = 51'h040034e404000;  // 396 A = EDGE1 SUB EDGE0
-          5'd13: word = 51'h040047e800000;  // 397 T = ZERO ADD OFFSET
-          5'd14: word = 51'h4400000002180;  // 398 call fraction
-          5'd15: word = 51'h040039e400000;  // 399 B = B ADD EDGE0
-          5'd16: word = 51'h050801e20c000;  // 400  = B LT LINE if G
-          5'd17: word = 51'h05298c4103ff0;  // 401 LINE = LINE ADD -1 if G & P
-          5'd18: word = 51'h0508044e0c000;  // 402  = LINE LT B if G
-          5'd19: word = 51'h05298c4100010;  // 403 LINE = LINE ADD 1 if G & P
-          5'd20: word = 51'h3c00000000000;  // 404 bend
-          5'd21: word = 51'h20000000017cb;  // 405 jump QLINE track
-          5'd22: word = 51'h2000000001800;  // 406 jump ALWAYS track_q
-          // all_failed
-          5'd23: word = 51'h280007c000007;  // 407 port TRAINED 0
-          5'd24: word = 51'h4000000000000;  // 408 halt
-          // find
-          5'd25: word = 51'h0908080000000;  // 409 H = 0 if G
-          5'd26: word = 51'h0908200000000;  // 410 V = 0 if G
-          5'd27: word = 51'h100000011c000;  // 411 measure PARAM 0x0 over 1 words
-          5'd28: word = 51'h20000000019ec;  // 412 jump NFIRST find_preset
-          5'd29: word = 51'h0908100000002;  // 413 F = P if G
-          // find_preset
-          5'd30: word = 51'h0908000000007;  // 414 P = P^F if G
-          5'd31: word = 51'h0908080000002;  // 415 H = P if G
+          5'd0 : word = 51'h0400094804000;  // 384 Q = WQ SUB WI
+          5'd1 : word = 51'h0400084804000;  // 385 Q = Q SUB WI
+          5'd2 : word = 51'h0400084100080;  // 386 Q = Q ADD 8
+          5'd3 : word = 51'h48900fc45410a;  // 387 parameters Q LOW 0xa step 4 down
+          5'd4 : word = 51'h4400000001c30;  // 388 call find
+          5'd5 : word = 51'h0c40000000009;  // 389 FAIL 0 if !H
+          5'd6 : word = 51'h0c84000000009;  // 390 FAIL 0 if F
+          5'd7 : word = 51'h040059c100010;  // 391 EQ0 = B ADD 1
+          5'd8 : word = 51'h0800180000001;  // 392 G = 1
+          5'd9 : word = 51'h04000ac600000;  // 393 Q = EQ0 ADD CPU
+          5'd10: word = 51'h0400084100180;  // 394 Q = Q ADD 24
+          5'd11: word = 51'h100000015800a;  // 395 measure HIGH 0xa over 4 words
+          5'd12: word = 51'h0800100000002;  // 396 F = P
+          5'd13: word = 51'h0800180000003;  // 397 G = !P
+          5'd14: word = 51'h48800fc45810a;  // 398 parameters Q HIGH 0xa step 4 down
+          5'd15: word = 51'h4400000001c30;  // 399 call find
+          5'd16: word = 51'h0d48000000009;  // 400 FAIL 0 if G & !H
+          5'd17: word = 51'h054a61c100010;  // 401 EQ1 = B ADD 1 if G & H
+          5'd18: word = 51'h0800180000005;  // 402 G = F
+          5'd19: word = 51'h48840fc45810a;  // 403 parameters Q HIGH 0xa step 4 up
+          5'd20: word = 51'h4400000001c30;  // 404 call find
+          5'd21: word = 51'h0d48000000009;  // 405 FAIL 0 if G & !H
+          5'd22: word = 51'h054a67ce00000;  // 406 EQ1 = ZERO ADD B if G & H
+          5'd23: word = 51'h04000fca00000;  // 407 Q = ZERO ADD WQ
+          5'd24: word = 51'h0e10000000009;  // 408 FAIL 0 if V
+          5'd25: word = 51'h483407c204010;  // 409 parameters I ERR 0x0 step 1 up
+          5'd26: word = 51'h4400000002560;  // 410 call deskew_offset
+          5'd27: word = 51'h48360fc204010;  // 411 parameters Q ERR 0x0 step 1 up
+          5'd28: word = 51'h4400000002560;  // 412 call deskew_offset
+          5'd29: word = 51'h04006fc100000;  // 413 J = ZERO ADD 0
+          5'd30: word = 51'h2000000001c19;  // 414 jump NOACT all_failed
+          5'd31: word = 51'h1c00000000060;  // 415 step ALIGN
           default: word = '0;
         endcase
       end
       5'd13: begin
         case (address[4:0])
-          5'd0 : word = 51'h0508344100008;  // 416 A = LINE ADD back if G
-          5'd1 : word = 51'h2400000000001;  // 417 loop0 = steps
-          // find_coarse
-          5'd2 : word = 51'h2000000001ab2;  // 418 jump NOSEARCH find_fine
-          5'd3 : word = 51'h074837e200000;  // 419 A = ZERO ADD LINE if G & !H & !V
-          5'd4 : word = 51'h07488c4100001;  // 420 LINE = LINE ADD step if G & !H & !V
-          5'd5 : word = 51'h2000000001a74;  // 421 jump NPAIR find_single
-          5'd6 : word = 51'h0548081200000;  // 422 Q = I ADD S if G & !H
-          // find_single
-          5'd7 : word = 51'h100000001c000;  // 423 measure PARAM 0x0 over 1 words
-          5'd8 : word = 51'h0948000000007;  // 424 P = P^F if G & !H
-          5'd9 : word = 51'h0b48080000002;  // 425 H = P if G & !H & !V
-          5'd10: word = 51'h2000000001a23;  // 426 jump LOOP find_coarse
-          // find_fine
-          5'd11: word = 51'h054a3fe200000;  // 427 B = ZERO ADD LINE if G & H
-          5'd12: word = 51'h054a318100004;  // 428 A = A ADD sign if G & H
-          5'd13: word = 51'h2400080000002;  // 429 loop1 = refine
-          // find_refine
-          5'd14: word = 51'h054a898100002;  // 430 LINE = A ADD down if G & H
-          5'd15: word = 51'h054a8c4e08000;  // 431 LINE = LINE AVG B if G & H
-          5'd16: word = 51'h2000000001b24;  // 432 jump NPAIR find_probe
-          5'd17: word = 51'h054a081200000;  // 433 Q = I ADD S if G & H
-          // find_probe
-          5'd18: word = 51'h100000001c000;  // 434 measure PARAM 0x0 over 1 words
-          5'd19: word = 51'h094a000000007;  // 435 P = P^F if G & H
-          5'd20: word = 51'h056b3fe200000;  // 436 B = ZERO ADD LINE if G & H & P
-          5'd21: word = 51'h056a344100004;  // 437 A = LINE ADD sign if G & H & !P
-          5'd22: word = 51'h2000080001ae3;  // 438 jump LOOP find_refine
-          5'd23: word = 51'h200000000000d;  // 439 return
-          // edge_i0
-          5'd24: word = 51'h0908080000000;  // 440 H = 0 if G
-          5'd25: word = 51'h0908200000000;  // 441 V = 0 if G
-          5'd26: word = 51'h0d0800000000c;  // 442 HSRCH 0 if G
-          5'd27: word = 51'h1000000115855;  // 443 measure LOW 0x5 over 1 words or go to track_late
-          5'd28: word = 51'h0908080000009;  // 444 H = Z if G
-          5'd29: word = 51'h214a000001cca;  // 445 jump ANY edge_i0_garbled
-          // edge_i0_measured
-          5'd30: word = 51'h0908080000000;  // 446 H = 0 if G
-          5'd31: word = 51'h0908100000002;  // 447 F = P if G
+          5'd0 : word = 51'h1400000000500;  // 416 request ALIGN
+          5'd1 : word = 51'h1800000000040;  // 417 wait 4 words
+          5'd2 : word = 51'h2c00000000000;  // 418 align
+          5'd3 : word = 51'h3000000000000;  // 419 dsync
+          5'd4 : word = 51'h280007c000007;  // 420 port TRAINED 0
+          5'd5 : word = 51'h1c00000000070;  // 421 step TRACK
+          // track
+          5'd6 : word = 51'h3400000000000;  // 422 breq
+          5'd7 : word = 51'h3800000000000;  // 423 bwait
+          5'd8 : word = 51'h489007c204045;  // 424 parameters I ERR 0x5 step 4 down
+          5'd9 : word = 51'h44000000025f0;  // 425 call track_line
+          // track_q
+          5'd10: word = 51'h3400000000000;  // 426 breq
+          5'd11: word = 51'h3800000000000;  // 427 bwait
+          5'd12: word = 51'h48920fc20404a;  // 428 parameters Q ERR 0xa step 4 down
+          5'd13: word = 51'h44000000025f0;  // 429 call track_line
+          5'd14: word = 51'h2000000001a60;  // 430 jump ALWAYS track
+          // track_late
+          5'd15: word = 51'h04008fd000000;  // 431 LINE = ZERO ADD T
+          5'd16: word = 51'h0c0000000003c;  // 432 HSRCH 3
+          5'd17: word = 51'h2000000001b4b;  // 433 jump QLINE track_late_q
+          5'd18: word = 51'h0400034114000;  // 434  = J BIT 0
+          5'd19: word = 51'h0c2100000000b;  // 435 ETOG 0 if P
+          // track_late_q
+          5'd20: word = 51'h04006fc100000;  // 436 J = ZERO ADD 0
+          5'd21: word = 51'h0800180000001;  // 437 G = 1
+          5'd22: word = 51'h040034e404000;  // 438 A = EDGE1 SUB EDGE0
+          5'd23: word = 51'h040047e800000;  // 439 T = ZERO ADD OFFSET
+          5'd24: word = 51'h4400000002420;  // 440 call fraction
+          5'd25: word = 51'h040039e400000;  // 441 B = B ADD EDGE0
+          5'd26: word = 51'h050801e20c000;  // 442  = B LT LINE if G
+          5'd27: word = 51'h05298c4103ff0;  // 443 LINE = LINE ADD -1 if G & P
+          5'd28: word = 51'h0508044e0c000;  // 444  = LINE LT B if G
+          5'd29: word = 51'h05298c4100010;  // 445 LINE = LINE ADD 1 if G & P
+          5'd30: word = 51'h3c00000000000;  // 446 bend
+          5'd31: word = 51'h2000000001a6b;  // 447 jump QLINE track
           default: word = '0;
         endcase
       end
       5'd14: begin
         case (address[4:0])
-          5'd0 : word = 51'h2400000000001;  // 448 loop0 = steps
-          // edge_i0_step
-          5'd1 : word = 51'h05488c7e18000;  // 449 LINE = LINE STEP ZERO if G & !H
-          5'd2 : word = 51'h1000000015855;  // 450 measure LOW 0x5 over 1 words or go to track_late
-          5'd3 : word = 51'h0b48080000007;  // 451 H = P^F if G & !H & !V
-          5'd4 : word = 51'h054897e200000;  // 452 EDGE0 = ZERO ADD LINE if G & !H
-          5'd5 : word = 51'h2000000001c1e;  // 453 jump STEPS edge_i0_step
-          5'd6 : word = 51'h09ca000000009;  // 454 P = Z if G & H & !F
-          5'd7 : word = 51'h0deb00000001c;  // 455 HSRCH 1 if G & H & !F & P
-          5'd8 : word = 51'h054a97e200000;  // 456 EDGE0 = ZERO ADD LINE if G & H
-          5'd9 : word = 51'h05ca948100010;  // 457 EDGE0 = EDGE0 ADD 1 if G & !F & H
-          5'd10: word = 51'h0d0800000002c;  // 458 HSRCH 2 if G
-          5'd11: word = 51'h200000000000d;  // 459 return
-          // edge_i0_garbled
-          5'd12: word = 51'h0d4a00000001c;  // 460 HSRCH 1 if G & H
-          5'd13: word = 51'h1000000015855;  // 461 measure LOW 0x5 over 1 words or go to track_late
-          5'd14: word = 51'h2000000001be0;  // 462 jump ALWAYS edge_i0_measured
-          // edge_i1
-          5'd15: word = 51'h0908080000000;  // 463 H = 0 if G
-          5'd16: word = 51'h0908200000000;  // 464 V = 0 if G
-          5'd17: word = 51'h0d0800000004c;  // 465 HSRCH 4 if G
-          5'd18: word = 51'h1000000119855;  // 466 measure HIGH 0x5 over 1 words or go to track_late
-          5'd19: word = 51'h0908080000009;  // 467 H = Z if G
-          5'd20: word = 51'h214a000001e3a;  // 468 jump ANY edge_i1_garbled
-          // edge_i1_measured
-          5'd21: word = 51'h0908080000000;  // 469 H = 0 if G
-          5'd22: word = 51'h0908100000002;  // 470 F = P if G
-          5'd23: word = 51'h2400000000001;  // 471 loop0 = steps
-          // edge_i1_step
-          5'd24: word = 51'h05488c7e18000;  // 472 LINE = LINE STEP ZERO if G & !H
-          5'd25: word = 51'h1000000019855;  // 473 measure HIGH 0x5 over 1 words or go to track_late
-          5'd26: word = 51'h0b48080000007;  // 474 H = P^F if G & !H & !V
-          5'd27: word = 51'h05489fe200000;  // 475 EDGE1 = ZERO ADD LINE if G & !H
-          5'd28: word = 51'h2000000001d8e;  // 476 jump STEPS edge_i1_step
-          5'd29: word = 51'h09ca000000009;  // 477 P = Z if G & H & !F
-          5'd30: word = 51'h0deb00000005c;  // 478 HSRCH 5 if G & H & !F & P
-          5'd31: word = 51'h054a9fe200000;  // 479 EDGE1 = ZERO ADD LINE if G & H
+          5'd0 : word = 51'h2000000001aa0;  // 448 jump ALWAYS track_q
+          // all_failed
+          5'd1 : word = 51'h280007c000007;  // 449 port TRAINED 0
+          5'd2 : word = 51'h4000000000000;  // 450 halt
+          // find
+          5'd3 : word = 51'h0908080000000;  // 451 H = 0 if G
+          5'd4 : word = 51'h0908200000000;  // 452 V = 0 if G
+          5'd5 : word = 51'h100000011c000;  // 453 measure PARAM 0x0 over 1 words
+          5'd6 : word = 51'h2000000001c8c;  // 454 jump NFIRST find_preset
+          5'd7 : word = 51'h0908100000002;  // 455 F = P if G
+          // find_preset
+          5'd8 : word = 51'h0908000000007;  // 456 P = P^F if G
+          5'd9 : word = 51'h0908080000002;  // 457 H = P if G
+          5'd10: word = 51'h0508344100008;  // 458 A = LINE ADD back if G
+          5'd11: word = 51'h2400000000001;  // 459 loop0 = steps
+          // find_coarse
+          5'd12: word = 51'h2000000001d52;  // 460 jump NOSEARCH find_fine
+          5'd13: word = 51'h074837e200000;  // 461 A = ZERO ADD LINE if G & !H & !V
+          5'd14: word = 51'h07488c4100001;  // 462 LINE = LINE ADD step if G & !H & !V
+          5'd15: word = 51'h2000000001d14;  // 463 jump NPAIR find_single
+          5'd16: word = 51'h0548081200000;  // 464 Q = I ADD S if G & !H
+          // find_single
+          5'd17: word = 51'h100000001c000;  // 465 measure PARAM 0x0 over 1 words
+          5'd18: word = 51'h0948000000007;  // 466 P = P^F if G & !H
+          5'd19: word = 51'h0b48080000002;  // 467 H = P if G & !H & !V
+          5'd20: word = 51'h2000000001cc3;  // 468 jump LOOP find_coarse
+          // find_fine
+          5'd21: word = 51'h054a3fe200000;  // 469 B = ZERO ADD LINE if G & H
+          5'd22: word = 51'h054a318100004;  // 470 A = A ADD sign if G & H
+          5'd23: word = 51'h2400080000002;  // 471 loop1 = refine
+          // find_refine
+          5'd24: word = 51'h054a898100002;  // 472 LINE = A ADD down if G & H
+          5'd25: word = 51'h054a8c4e08000;  // 473 LINE = LINE AVG B if G & H
+          5'd26: word = 51'h2000000001dc4;  // 474 jump NPAIR find_probe
+          5'd27: word = 51'h054a081200000;  // 475 Q = I ADD S if G & H
+          // find_probe
+          5'd28: word = 51'h100000001c000;  // 476 measure PARAM 0x0 over 1 words
+          5'd29: word = 51'h094a000000007;  // 477 P = P^F if G & H
+          5'd30: word = 51'h056b3fe200000;  // 478 B = ZERO ADD LINE if G & H & P
+          5'd31: word = 51'h056a344100004;  // 479 A = LINE ADD sign if G & H & !P
           default: word = '0;
         endcase
       end
       5'd15: begin
         case (address[4:0])
-          5'd0 : word = 51'h05ca9cc100010;  // 480 EDGE1 = EDGE1 ADD 1 if G & !F & H
-          5'd1 : word = 51'h0d0800000006c;  // 481 HSRCH 6 if G
-          5'd2 : word = 51'h200000000000d;  // 482 return
-          // edge_i1_garbled
-          5'd3 : word = 51'h0d4a00000005c;  // 483 HSRCH 5 if G & H
-          5'd4 : word = 51'h1000000019855;  // 484 measure HIGH 0x5 over 1 words or go to track_late
-          5'd5 : word = 51'h2000000001d50;  // 485 jump ALWAYS edge_i1_measured
-          // edge_q0
-          5'd6 : word = 51'h0908080000000;  // 486 H = 0 if G
-          5'd7 : word = 51'h0908200000000;  // 487 V = 0 if G
-          5'd8 : word = 51'h100000011585a;  // 488 measure LOW 0xa over 1 words or go to track_late
-          // edge_q0_measured
-          5'd9 : word = 51'h0908080000000;  // 489 H = 0 if G
-          5'd10: word = 51'h0908100000002;  // 490 F = P if G
-          5'd11: word = 51'h2400000000001;  // 491 loop0 = steps
-          // edge_q0_step
-          5'd12: word = 51'h05488c7e18000;  // 492 LINE = LINE STEP ZERO if G & !H
-          5'd13: word = 51'h100000001585a;  // 493 measure LOW 0xa over 1 words or go to track_late
-          5'd14: word = 51'h0b48080000007;  // 494 H = P^F if G & !H & !V
-          5'd15: word = 51'h054897e200000;  // 495 EDGE0 = ZERO ADD LINE if G & !H
-          5'd16: word = 51'h2000000001ece;  // 496 jump STEPS edge_q0_step
-          5'd17: word = 51'h054a97e200000;  // 497 EDGE0 = ZERO ADD LINE if G & H
-          5'd18: word = 51'h05ca948100010;  // 498 EDGE0 = EDGE0 ADD 1 if G & !F & H
-          5'd19: word = 51'h200000000000d;  // 499 return
-          // edge_q1
-          5'd20: word = 51'h0908080000000;  // 500 H = 0 if G
-          5'd21: word = 51'h0908200000000;  // 501 V = 0 if G
-          5'd22: word = 51'h100000011985a;  // 502 measure HIGH 0xa over 1 words or go to track_late
-          // edge_q1_measured
-          5'd23: word = 51'h0908080000000;  // 503 H = 0 if G
-          5'd24: word = 51'h0908100000002;  // 504 F = P if G
-          5'd25: word = 51'h2400000000001;  // 505 loop0 = steps
-          // edge_q1_step
-          5'd26: word = 51'h05488c7e18000;  // 506 LINE = LINE STEP ZERO if G & !H
-          5'd27: word = 51'h100000001985a;  // 507 measure HIGH 0xa over 1 words or go to track_late
-          5'd28: word = 51'h0b48080000007;  // 508 H = P^F if G & !H & !V
-          5'd29: word = 51'h05489fe200000;  // 509 EDGE1 = ZERO ADD LINE if G & !H
-          5'd30: word = 51'h2000000001fae;  // 510 jump STEPS edge_q1_step
-          5'd31: word = 51'h054a9fe200000;  // 511 EDGE1 = ZERO ADD LINE if G & H
+          5'd0 : word = 51'h2000080001d83;  // 480 jump LOOP find_refine
+          5'd1 : word = 51'h200000000000d;  // 481 return
+          // edge_i0
+          5'd2 : word = 51'h0908080000000;  // 482 H = 0 if G
+          5'd3 : word = 51'h0908200000000;  // 483 V = 0 if G
+          5'd4 : word = 51'h0d0800000000c;  // 484 HSRCH 0 if G
+          5'd5 : word = 51'h1000000115af5;  // 485 measure LOW 0x5 over 1 words or go to track_late
+          5'd6 : word = 51'h0908080000009;  // 486 H = Z if G
+          5'd7 : word = 51'h214a000001f6a;  // 487 jump ANY edge_i0_garbled
+          // edge_i0_measured
+          5'd8 : word = 51'h0908080000000;  // 488 H = 0 if G
+          5'd9 : word = 51'h0908100000002;  // 489 F = P if G
+          5'd10: word = 51'h2400000000001;  // 490 loop0 = steps
+          // edge_i0_step
+          5'd11: word = 51'h05488c7e18000;  // 491 LINE = LINE STEP ZERO if G & !H
+          5'd12: word = 51'h1000000015af5;  // 492 measure LOW 0x5 over 1 words or go to track_late
+          5'd13: word = 51'h0b48080000007;  // 493 H = P^F if G & !H & !V
+          5'd14: word = 51'h054897e200000;  // 494 EDGE0 = ZERO ADD LINE if G & !H
+          5'd15: word = 51'h2000000001ebe;  // 495 jump STEPS edge_i0_step
+          5'd16: word = 51'h09ca000000009;  // 496 P = Z if G & H & !F
+          5'd17: word = 51'h0deb00000001c;  // 497 HSRCH 1 if G & H & !F & P
+          5'd18: word = 51'h054a97e200000;  // 498 EDGE0 = ZERO ADD LINE if G & H
+          5'd19: word = 51'h05ca948100010;  // 499 EDGE0 = EDGE0 ADD 1 if G & !F & H
+          5'd20: word = 51'h0d0800000002c;  // 500 HSRCH 2 if G
+          5'd21: word = 51'h200000000000d;  // 501 return
+          // edge_i0_garbled
+          5'd22: word = 51'h0d4a00000001c;  // 502 HSRCH 1 if G & H
+          5'd23: word = 51'h1000000015af5;  // 503 measure LOW 0x5 over 1 words or go to track_late
+          5'd24: word = 51'h2000000001e80;  // 504 jump ALWAYS edge_i0_measured
+          // edge_i1
+          5'd25: word = 51'h0908080000000;  // 505 H = 0 if G
+          5'd26: word = 51'h0908200000000;  // 506 V = 0 if G
+          5'd27: word = 51'h0d0800000004c;  // 507 HSRCH 4 if G
+          5'd28: word = 51'h1000000119af5;  // 508 measure HIGH 0x5 over 1 words or go to track_late
+          5'd29: word = 51'h0908080000009;  // 509 H = Z if G
+          5'd30: word = 51'h214a0000020da;  // 510 jump ANY edge_i1_garbled
+          // edge_i1_measured
+          5'd31: word = 51'h0908080000000;  // 511 H = 0 if G
           default: word = '0;
         endcase
       end
       5'd16: begin
         case (address[4:0])
-          5'd0 : word = 51'h05ca9cc100010;  // 512 EDGE1 = EDGE1 ADD 1 if G & !F & H
-          5'd1 : word = 51'h200000000000d;  // 513 return
-          // far
-          5'd2 : word = 51'h05083fe200000;  // 514 B = ZERO ADD LINE if G
-          5'd3 : word = 51'h0908200000000;  // 515 V = 0 if G
-          5'd4 : word = 51'h0908080000000;  // 516 H = 0 if G
-          5'd5 : word = 51'h100000011d850;  // 517 measure PARAM 0x0 over 1 words or go to track_late
-          5'd6 : word = 51'h0908100000002;  // 518 F = P if G
-          5'd7 : word = 51'h2400000000040;  // 519 loop0 = 4
-          // far_step
-          5'd8 : word = 51'h05488c4118040;  // 520 LINE = LINE STEP 4 if G & !H
-          5'd9 : word = 51'h100000001d850;  // 521 measure PARAM 0x0 over 1 words or go to track_late
-          5'd10: word = 51'h0b48080000007;  // 522 H = P^F if G & !H & !V
-          5'd11: word = 51'h200000000208e;  // 523 jump STEPS far_step
-          5'd12: word = 51'h0840180000000;  // 524 G = 0 if !H
-          5'd13: word = 51'h21080000020fa;  // 525 jump ANY far_refine
-          5'd14: word = 51'h200000000000d;  // 526 return
-          // far_refine
-          5'd15: word = 51'h058c8c4103fc0;  // 527 LINE = LINE ADD -4 if G & F
-          5'd16: word = 51'h05088c4100020;  // 528 LINE = LINE ADD 2 if G
-          5'd17: word = 51'h100000001d850;  // 529 measure PARAM 0x0 over 1 words or go to track_late
-          5'd18: word = 51'h0908100000002;  // 530 F = P if G
-          5'd19: word = 51'h05088c7e18000;  // 531 LINE = LINE STEP ZERO if G
-          5'd20: word = 51'h100000001d850;  // 532 measure PARAM 0x0 over 1 words or go to track_late
-          5'd21: word = 51'h05083fe200000;  // 533 B = ZERO ADD LINE if G
-          5'd22: word = 51'h052939c100010;  // 534 B = B ADD 1 if G & P
-          5'd23: word = 51'h200000000000d;  // 535 return
-          // fraction
-          5'd24: word = 51'h04003fc100000;  // 536 B = ZERO ADD 0
-          5'd25: word = 51'h040039cc1c000;  // 537 B = (B + A if T bit 0) / 2
-          5'd26: word = 51'h040039cc1c010;  // 538 B = (B + A if T bit 1) / 2
-          5'd27: word = 51'h040039cc1c020;  // 539 B = (B + A if T bit 2) / 2
-          5'd28: word = 51'h040039cc1c030;  // 540 B = (B + A if T bit 3) / 2
-          5'd29: word = 51'h040039cc1c040;  // 541 B = (B + A if T bit 4) / 2
-          5'd30: word = 51'h040039cc1c050;  // 542 B = (B + A if T bit 5) / 2
-          5'd31: word = 51'h0400020114060;  // 543  = T BIT 6
+          5'd0 : word = 51'h0908100000002;  // 512 F = P if G
+          5'd1 : word = 51'h2400000000001;  // 513 loop0 = steps
+          // edge_i1_step
+          5'd2 : word = 51'h05488c7e18000;  // 514 LINE = LINE STEP ZERO if G & !H
+          5'd3 : word = 51'h1000000019af5;  // 515 measure HIGH 0x5 over 1 words or go to track_late
+          5'd4 : word = 51'h0b48080000007;  // 516 H = P^F if G & !H & !V
+          5'd5 : word = 51'h05489fe200000;  // 517 EDGE1 = ZERO ADD LINE if G & !H
+          5'd6 : word = 51'h200000000202e;  // 518 jump STEPS edge_i1_step
+          5'd7 : word = 51'h09ca000000009;  // 519 P = Z if G & H & !F
+          5'd8 : word = 51'h0deb00000005c;  // 520 HSRCH 5 if G & H & !F & P
+          5'd9 : word = 51'h054a9fe200000;  // 521 EDGE1 = ZERO ADD LINE if G & H
+          5'd10: word = 51'h05ca9cc100010;  // 522 EDGE1 = EDGE1 ADD 1 if G & !F & H
+          5'd11: word = 51'h0d0800000006c;  // 523 HSRCH 6 if G
+          5'd12: word = 51'h200000000000d;  // 524 return
+          // edge_i1_garbled
+          5'd13: word = 51'h0d4a00000005c;  // 525 HSRCH 5 if G & H
+          5'd14: word = 51'h1000000019af5;  // 526 measure HIGH 0x5 over 1 words or go to track_late
+          5'd15: word = 51'h2000000001ff0;  // 527 jump ALWAYS edge_i1_measured
+          // edge_q0
+          5'd16: word = 51'h0908080000000;  // 528 H = 0 if G
+          5'd17: word = 51'h0908200000000;  // 529 V = 0 if G
+          5'd18: word = 51'h1000000115afa;  // 530 measure LOW 0xa over 1 words or go to track_late
+          // edge_q0_measured
+          5'd19: word = 51'h0908080000000;  // 531 H = 0 if G
+          5'd20: word = 51'h0908100000002;  // 532 F = P if G
+          5'd21: word = 51'h2400000000001;  // 533 loop0 = steps
+          // edge_q0_step
+          5'd22: word = 51'h05488c7e18000;  // 534 LINE = LINE STEP ZERO if G & !H
+          5'd23: word = 51'h1000000015afa;  // 535 measure LOW 0xa over 1 words or go to track_late
+          5'd24: word = 51'h0b48080000007;  // 536 H = P^F if G & !H & !V
+          5'd25: word = 51'h054897e200000;  // 537 EDGE0 = ZERO ADD LINE if G & !H
+          5'd26: word = 51'h200000000216e;  // 538 jump STEPS edge_q0_step
+          5'd27: word = 51'h054a97e200000;  // 539 EDGE0 = ZERO ADD LINE if G & H
+          5'd28: word = 51'h05ca948100010;  // 540 EDGE0 = EDGE0 ADD 1 if G & !F & H
+          5'd29: word = 51'h200000000000d;  // 541 return
+          // edge_q1
+          5'd30: word = 51'h0908080000000;  // 542 H = 0 if G
+          5'd31: word = 51'h0908200000000;  // 543 V = 0 if G
           default: word = '0;
         endcase
       end
       5'd17: begin
         case (address[4:0])
-          5'd0 : word = 51'h042139cc00000;  // 544 B = B ADD A if P
-          5'd1 : word = 51'h200000000000d;  // 545 return
-          // offset
-          5'd2 : word = 51'h040047c100000;  // 546 T = ZERO ADD 0
-          5'd3 : word = 51'h2400080000070;  // 547 loop1 = 7
-          // offset_bit
-          5'd4 : word = 51'h040039ce00000;  // 548 B = B ADD B
-          5'd5 : word = 51'h0400421000000;  // 549 T = T ADD T
-          5'd6 : word = 51'h040001cc10000;  // 550  = B GE A
-          5'd7 : word = 51'h042139cc04000;  // 551 B = B SUB A if P
-          5'd8 : word = 51'h0421420100010;  // 552 T = T ADD 1 if P
-          5'd9 : word = 51'h2000080002243;  // 553 jump LOOP offset_bit
-          5'd10: word = 51'h0400420108010;  // 554 T = T AVG 1
+          5'd0 : word = 51'h1000000119afa;  // 544 measure HIGH 0xa over 1 words or go to track_late
+          // edge_q1_measured
+          5'd1 : word = 51'h0908080000000;  // 545 H = 0 if G
+          5'd2 : word = 51'h0908100000002;  // 546 F = P if G
+          5'd3 : word = 51'h2400000000001;  // 547 loop0 = steps
+          // edge_q1_step
+          5'd4 : word = 51'h05488c7e18000;  // 548 LINE = LINE STEP ZERO if G & !H
+          5'd5 : word = 51'h1000000019afa;  // 549 measure HIGH 0xa over 1 words or go to track_late
+          5'd6 : word = 51'h0b48080000007;  // 550 H = P^F if G & !H & !V
+          5'd7 : word = 51'h05489fe200000;  // 551 EDGE1 = ZERO ADD LINE if G & !H
+          5'd8 : word = 51'h200000000224e;  // 552 jump STEPS edge_q1_step
+          5'd9 : word = 51'h054a9fe200000;  // 553 EDGE1 = ZERO ADD LINE if G & H
+          5'd10: word = 51'h05ca9cc100010;  // 554 EDGE1 = EDGE1 ADD 1 if G & !F & H
           5'd11: word = 51'h200000000000d;  // 555 return
-          // deskew_offset
-          5'd12: word = 51'h04003c6404000;  // 556 B = LINE SUB EDGE0
-          5'd13: word = 51'h040034e404000;  // 557 A = EDGE1 SUB EDGE0
-          5'd14: word = 51'h040001c10c000;  // 558  = B LT 0
-          5'd15: word = 51'h0c21000000009;  // 559 FAIL 0 if P
-          5'd16: word = 51'h040001cc10000;  // 560  = B GE A
-          5'd17: word = 51'h0c21000000009;  // 561 FAIL 0 if P
-          5'd18: word = 51'h4400000002220;  // 562 call offset
-          5'd19: word = 51'h0400a7d000000;  // 563 OFFSET = ZERO ADD T
-          5'd20: word = 51'h200000000000d;  // 564 return
-          // track_line
-          5'd21: word = 51'h040047e200000;  // 565 T = ZERO ADD LINE
-          5'd22: word = 51'h0400034110010;  // 566  = J GE 1
-          5'd23: word = 51'h20210000025ba;  // 567 jump ANY track_special
-          5'd24: word = 51'h0800180000001;  // 568 G = 1
-          5'd25: word = 51'h20000000023fb;  // 569 jump QLINE track_q_edges
-          5'd26: word = 51'h04008fe400000;  // 570 LINE = ZERO ADD EDGE0
-          5'd27: word = 51'h4400000001b80;  // 571 call edge_i0
-          5'd28: word = 51'h04008fe600000;  // 572 LINE = ZERO ADD EDGE1
-          5'd29: word = 51'h4400000001cf0;  // 573 call edge_i1
-          5'd30: word = 51'h2000000002430;  // 574 jump ALWAYS track_edges_found
-          // track_q_edges
-          5'd31: word = 51'h04008fe400000;  // 575 LINE = ZERO ADD EDGE0
+          // far
+          5'd12: word = 51'h05083fe200000;  // 556 B = ZERO ADD LINE if G
+          5'd13: word = 51'h0908200000000;  // 557 V = 0 if G
+          5'd14: word = 51'h0908080000000;  // 558 H = 0 if G
+          5'd15: word = 51'h100000011daf0;  // 559 measure PARAM 0x0 over 1 words or go to track_late
+          5'd16: word = 51'h0908100000002;  // 560 F = P if G
+          5'd17: word = 51'h2400000000040;  // 561 loop0 = 4
+          // far_step
+          5'd18: word = 51'h05488c4118040;  // 562 LINE = LINE STEP 4 if G & !H
+          5'd19: word = 51'h100000001daf0;  // 563 measure PARAM 0x0 over 1 words or go to track_late
+          5'd20: word = 51'h0b48080000007;  // 564 H = P^F if G & !H & !V
+          5'd21: word = 51'h200000000232e;  // 565 jump STEPS far_step
+          5'd22: word = 51'h0840180000000;  // 566 G = 0 if !H
+          5'd23: word = 51'h210800000239a;  // 567 jump ANY far_refine
+          5'd24: word = 51'h200000000000d;  // 568 return
+          // far_refine
+          5'd25: word = 51'h058c8c4103fc0;  // 569 LINE = LINE ADD -4 if G & F
+          5'd26: word = 51'h05088c4100020;  // 570 LINE = LINE ADD 2 if G
+          5'd27: word = 51'h100000001daf0;  // 571 measure PARAM 0x0 over 1 words or go to track_late
+          5'd28: word = 51'h0908100000002;  // 572 F = P if G
+          5'd29: word = 51'h05088c7e18000;  // 573 LINE = LINE STEP ZERO if G
+          5'd30: word = 51'h100000001daf0;  // 574 measure PARAM 0x0 over 1 words or go to track_late
+          5'd31: word = 51'h05083fe200000;  // 575 B = ZERO ADD LINE if G
           default: word = '0;
         endcase
       end
       5'd18: begin
         case (address[4:0])
-          5'd0 : word = 51'h4400000001e60;  // 576 call edge_q0
-          5'd1 : word = 51'h04008fe600000;  // 577 LINE = ZERO ADD EDGE1
-          5'd2 : word = 51'h4400000001f40;  // 578 call edge_q1
-          // track_edges_found
-          5'd3 : word = 51'h04008fd000000;  // 579 LINE = ZERO ADD T
-          5'd4 : word = 51'h0e10000000009;  // 580 FAIL 0 if V
-          5'd5 : word = 51'h040034e404000;  // 581 A = EDGE1 SUB EDGE0
-          5'd6 : word = 51'h040047e800000;  // 582 T = ZERO ADD OFFSET
-          5'd7 : word = 51'h4400000002180;  // 583 call fraction
-          5'd8 : word = 51'h040039e400000;  // 584 B = B ADD EDGE0
-          5'd9 : word = 51'h050801e20c000;  // 585  = B LT LINE if G
-          5'd10: word = 51'h05298c4103ff0;  // 586 LINE = LINE ADD -1 if G & P
-          5'd11: word = 51'h0508044e0c000;  // 587  = LINE LT B if G
-          5'd12: word = 51'h05298c4100010;  // 588 LINE = LINE ADD 1 if G & P
-          5'd13: word = 51'h0800100000000;  // 589 F = 0
-          5'd14: word = 51'h040004810c060;  // 590  = EDGE0 LT 6
-          5'd15: word = 51'h0821100000001;  // 591 F = 1 if P
-          5'd16: word = 51'h040005810c060;  // 592  = OTHER_EDGE0 LT 6
-          5'd17: word = 51'h0821100000001;  // 593 F = 1 if P
-          5'd18: word = 51'h0800080000000;  // 594 H = 0
-          5'd19: word = 51'h040004c111fa0;  // 595  = EDGE1 GE 506
-          5'd20: word = 51'h08a1080000001;  // 596 H = 1 if P & !F
-          5'd21: word = 51'h040005c111fa0;  // 597  = OTHER_EDGE1 GE 506
-          5'd22: word = 51'h08a1080000001;  // 598 H = 1 if P & !F
-          5'd23: word = 51'h04846fc100010;  // 599 J = ZERO ADD 1 if F
-          5'd24: word = 51'h04426fc100050;  // 600 J = ZERO ADD 5 if H
-          5'd25: word = 51'h3c00000000000;  // 601 bend
-          5'd26: word = 51'h200000000000d;  // 602 return
-          // track_special
-          5'd27: word = 51'h0400034114000;  // 603  = J BIT 0
-          5'd28: word = 51'h0800180000002;  // 604 G = P
-          5'd29: word = 51'h210800000284a;  // 605 jump ANY track_jump
-          5'd30: word = 51'h200000000263b;  // 606 jump QLINE track_special_q
-          5'd31: word = 51'h0400034114030;  // 607  = J BIT 3
+          5'd0 : word = 51'h052939c100010;  // 576 B = B ADD 1 if G & P
+          5'd1 : word = 51'h200000000000d;  // 577 return
+          // fraction
+          5'd2 : word = 51'h04003fc100000;  // 578 B = ZERO ADD 0
+          5'd3 : word = 51'h040039cc1c000;  // 579 B = (B + A if T bit 0) / 2
+          5'd4 : word = 51'h040039cc1c010;  // 580 B = (B + A if T bit 1) / 2
+          5'd5 : word = 51'h040039cc1c020;  // 581 B = (B + A if T bit 2) / 2
+          5'd6 : word = 51'h040039cc1c030;  // 582 B = (B + A if T bit 3) / 2
+          5'd7 : word = 51'h040039cc1c040;  // 583 B = (B + A if T bit 4) / 2
+          5'd8 : word = 51'h040039cc1c050;  // 584 B = (B + A if T bit 5) / 2
+          5'd9 : word = 51'h0400020114060;  // 585  = T BIT 6
+          5'd10: word = 51'h042139cc00000;  // 586 B = B ADD A if P
+          5'd11: word = 51'h200000000000d;  // 587 return
+          // offset
+          5'd12: word = 51'h040047c100000;  // 588 T = ZERO ADD 0
+          5'd13: word = 51'h2400080000070;  // 589 loop1 = 7
+          // offset_bit
+          5'd14: word = 51'h040039ce00000;  // 590 B = B ADD B
+          5'd15: word = 51'h0400421000000;  // 591 T = T ADD T
+          5'd16: word = 51'h040001cc10000;  // 592  = B GE A
+          5'd17: word = 51'h042139cc04000;  // 593 B = B SUB A if P
+          5'd18: word = 51'h0421420100010;  // 594 T = T ADD 1 if P
+          5'd19: word = 51'h20000800024e3;  // 595 jump LOOP offset_bit
+          5'd20: word = 51'h0400420108010;  // 596 T = T AVG 1
+          5'd21: word = 51'h200000000000d;  // 597 return
+          // deskew_offset
+          5'd22: word = 51'h04003c6404000;  // 598 B = LINE SUB EDGE0
+          5'd23: word = 51'h040034e404000;  // 599 A = EDGE1 SUB EDGE0
+          5'd24: word = 51'h040001c10c000;  // 600  = B LT 0
+          5'd25: word = 51'h0c21000000009;  // 601 FAIL 0 if P
+          5'd26: word = 51'h040001cc10000;  // 602  = B GE A
+          5'd27: word = 51'h0c21000000009;  // 603 FAIL 0 if P
+          5'd28: word = 51'h44000000024c0;  // 604 call offset
+          5'd29: word = 51'h0400a7d000000;  // 605 OFFSET = ZERO ADD T
+          5'd30: word = 51'h200000000000d;  // 606 return
+          // track_line
+          5'd31: word = 51'h040047e200000;  // 607 T = ZERO ADD LINE
           default: word = '0;
         endcase
       end
       5'd19: begin
         case (address[4:0])
-          5'd0 : word = 51'h0800180000002;  // 608 G = P
-          5'd1 : word = 51'h210800000267a;  // 609 jump ANY track_unsure
-          5'd2 : word = 51'h2000000002b30;  // 610 jump ALWAYS track_end
-          // track_special_q
-          5'd3 : word = 51'h0400034114040;  // 611  = J BIT 4
-          5'd4 : word = 51'h0800180000002;  // 612 G = P
-          5'd5 : word = 51'h210800000267a;  // 613 jump ANY track_unsure
-          5'd6 : word = 51'h2000000002b30;  // 614 jump ALWAYS track_end
-          // track_unsure
-          5'd7 : word = 51'h0400034114020;  // 615  = J BIT 2
-          5'd8 : word = 51'h05288fe600000;  // 616 LINE = ZERO ADD EDGE1 if G & !P
-          5'd9 : word = 51'h05298fe400000;  // 617 LINE = ZERO ADD EDGE0 if G & P
-          5'd10: word = 51'h4400000002020;  // 618 call far
-          5'd11: word = 51'h04008fd000000;  // 619 LINE = ZERO ADD T
-          5'd12: word = 51'h20000000026fb;  // 620 jump QLINE track_unsure_q
-          5'd13: word = 51'h0400034114030;  // 621  = J BIT 3
-          5'd14: word = 51'h2000000002700;  // 622 jump ALWAYS track_unsure_lanes
-          // track_unsure_q
-          5'd15: word = 51'h0400034114040;  // 623  = J BIT 4
-          // track_unsure_lanes
-          5'd16: word = 51'h0800180000002;  // 624 G = P
-          5'd17: word = 51'h0f18000000009;  // 625 FAIL 0 if G & V
-          5'd18: word = 51'h0a10180000000;  // 626 G = 0 if V
-          5'd19: word = 51'h0508034114020;  // 627  = J BIT 2 if G
-          5'd20: word = 51'h05289fce00000;  // 628 EDGE1 = ZERO ADD B if G & !P
-          5'd21: word = 51'h052997ce00000;  // 629 EDGE0 = ZERO ADD B if G & P
-          5'd22: word = 51'h05086b4103f00;  // 630 J = J ADD -16 if G
-          5'd23: word = 51'h05086b4100003;  // 631 J = J ADD line if G
-          5'd24: word = 51'h050803410c080;  // 632  = J LT 8 if G
-          5'd25: word = 51'h05296fc100000;  // 633 J = ZERO ADD 0 if G & P
-          5'd26: word = 51'h040034e404000;  // 634 A = EDGE1 SUB EDGE0
-          5'd27: word = 51'h040047e800000;  // 635 T = ZERO ADD OFFSET
-          5'd28: word = 51'h4400000002180;  // 636 call fraction
-          5'd29: word = 51'h040039e400000;  // 637 B = B ADD EDGE0
-          5'd30: word = 51'h050801e20c000;  // 638  = B LT LINE if G
-          5'd31: word = 51'h05298c4103ff0;  // 639 LINE = LINE ADD -1 if G & P
+          5'd0 : word = 51'h0400034110010;  // 608  = J GE 1
+          5'd1 : word = 51'h202100000285a;  // 609 jump ANY track_special
+          5'd2 : word = 51'h0800180000001;  // 610 G = 1
+          5'd3 : word = 51'h200000000269b;  // 611 jump QLINE track_q_edges
+          5'd4 : word = 51'h04008fe400000;  // 612 LINE = ZERO ADD EDGE0
+          5'd5 : word = 51'h4400000001e20;  // 613 call edge_i0
+          5'd6 : word = 51'h04008fe600000;  // 614 LINE = ZERO ADD EDGE1
+          5'd7 : word = 51'h4400000001f90;  // 615 call edge_i1
+          5'd8 : word = 51'h20000000026d0;  // 616 jump ALWAYS track_edges_found
+          // track_q_edges
+          5'd9 : word = 51'h04008fe400000;  // 617 LINE = ZERO ADD EDGE0
+          5'd10: word = 51'h4400000002100;  // 618 call edge_q0
+          5'd11: word = 51'h04008fe600000;  // 619 LINE = ZERO ADD EDGE1
+          5'd12: word = 51'h44000000021e0;  // 620 call edge_q1
+          // track_edges_found
+          5'd13: word = 51'h04008fd000000;  // 621 LINE = ZERO ADD T
+          5'd14: word = 51'h0e10000000009;  // 622 FAIL 0 if V
+          5'd15: word = 51'h040034e404000;  // 623 A = EDGE1 SUB EDGE0
+          5'd16: word = 51'h040047e800000;  // 624 T = ZERO ADD OFFSET
+          5'd17: word = 51'h4400000002420;  // 625 call fraction
+          5'd18: word = 51'h040039e400000;  // 626 B = B ADD EDGE0
+          5'd19: word = 51'h050801e20c000;  // 627  = B LT LINE if G
+          5'd20: word = 51'h05298c4103ff0;  // 628 LINE = LINE ADD -1 if G & P
+          5'd21: word = 51'h0508044e0c000;  // 629  = LINE LT B if G
+          5'd22: word = 51'h05298c4100010;  // 630 LINE = LINE ADD 1 if G & P
+          5'd23: word = 51'h0800100000000;  // 631 F = 0
+          5'd24: word = 51'h040004810c060;  // 632  = EDGE0 LT 6
+          5'd25: word = 51'h0821100000001;  // 633 F = 1 if P
+          5'd26: word = 51'h040005810c060;  // 634  = OTHER_EDGE0 LT 6
+          5'd27: word = 51'h0821100000001;  // 635 F = 1 if P
+          5'd28: word = 51'h0800080000000;  // 636 H = 0
+          5'd29: word = 51'h040004c111fa0;  // 637  = EDGE1 GE 506
+          5'd30: word = 51'h08a1080000001;  // 638 H = 1 if P & !F
+          5'd31: word = 51'h040005c111fa0;  // 639  = OTHER_EDGE1 GE 506
           default: word = '0;
         endcase
       end
       5'd20: begin
         case (address[4:0])
-          5'd0 : word = 51'h0508044e0c000;  // 640  = LINE LT B if G
-          5'd1 : word = 51'h05298c4100010;  // 641 LINE = LINE ADD 1 if G & P
-          5'd2 : word = 51'h3c00000000000;  // 642 bend
-          5'd3 : word = 51'h200000000000d;  // 643 return
-          // track_jump
-          5'd4 : word = 51'h050834e404000;  // 644 A = EDGE1 SUB EDGE0 if G
-          5'd5 : word = 51'h0508034114020;  // 645  = J BIT 2 if G
-          5'd6 : word = 51'h05288ccc00000;  // 646 LINE = EDGE1 ADD A if G & !P
-          5'd7 : word = 51'h05298c8c04000;  // 647 LINE = EDGE0 SUB A if G & P
-          5'd8 : word = 51'h20000000028ab;  // 648 jump QLINE track_jump_far
-          5'd9 : word = 51'h0d0800000000b;  // 649 ETOG 0 if G
-          // track_jump_far
-          5'd10: word = 51'h4400000002020;  // 650 call far
-          5'd11: word = 51'h04008fd000000;  // 651 LINE = ZERO ADD T
-          5'd12: word = 51'h0400034114000;  // 652  = J BIT 0
-          5'd13: word = 51'h0800180000002;  // 653 G = P
-          5'd14: word = 51'h200000000290b;  // 654 jump QLINE track_jump_found
-          5'd15: word = 51'h0d0800000000b;  // 655 ETOG 0 if G
-          // track_jump_found
-          5'd16: word = 51'h0f18000000009;  // 656 FAIL 0 if G & V
-          5'd17: word = 51'h0a10180000000;  // 657 G = 0 if V
-          5'd18: word = 51'h0508034114020;  // 658  = J BIT 2 if G
-          5'd19: word = 51'h0908080000002;  // 659 H = P if G
-          5'd20: word = 51'h0908100000003;  // 660 F = !P if G
-          5'd21: word = 51'h058c41e604000;  // 661 T = B SUB EDGE1 if G & F
-          5'd22: word = 51'h054a448e04000;  // 662 T = EDGE0 SUB B if G & H
-          5'd23: word = 51'h0508420c04000;  // 663 T = T SUB A if G
-          5'd24: word = 51'h058c97e600000;  // 664 EDGE0 = ZERO ADD EDGE1 if G & F
-          5'd25: word = 51'h058c9fce00000;  // 665 EDGE1 = ZERO ADD B if G & F
-          5'd26: word = 51'h054a9fe400000;  // 666 EDGE1 = ZERO ADD EDGE0 if G & H
-          5'd27: word = 51'h054a97ce00000;  // 667 EDGE0 = ZERO ADD B if G & H
-          5'd28: word = 51'h050835ec04000;  // 668 A = OTHER_EDGE1 SUB OTHER_EDGE0 if G
-          5'd29: word = 51'h0508319000000;  // 669 A = A ADD T if G
-          5'd30: word = 51'h058cb7ee00000;  // 670 OTHER_EDGE0 = ZERO ADD OTHER_EDGE1 if G & F
-          5'd31: word = 51'h058cbdcc00000;  // 671 OTHER_EDGE1 = OTHER_EDGE1 ADD A if G & F
+          5'd0 : word = 51'h08a1080000001;  // 640 H = 1 if P & !F
+          5'd1 : word = 51'h04846fc100010;  // 641 J = ZERO ADD 1 if F
+          5'd2 : word = 51'h04426fc100050;  // 642 J = ZERO ADD 5 if H
+          5'd3 : word = 51'h3c00000000000;  // 643 bend
+          5'd4 : word = 51'h200000000000d;  // 644 return
+          // track_special
+          5'd5 : word = 51'h0400034114000;  // 645  = J BIT 0
+          5'd6 : word = 51'h0800180000002;  // 646 G = P
+          5'd7 : word = 51'h2108000002aea;  // 647 jump ANY track_jump
+          5'd8 : word = 51'h20000000028db;  // 648 jump QLINE track_special_q
+          5'd9 : word = 51'h0400034114030;  // 649  = J BIT 3
+          5'd10: word = 51'h0800180000002;  // 650 G = P
+          5'd11: word = 51'h210800000291a;  // 651 jump ANY track_unsure
+          5'd12: word = 51'h2000000002dd0;  // 652 jump ALWAYS track_end
+          // track_special_q
+          5'd13: word = 51'h0400034114040;  // 653  = J BIT 4
+          5'd14: word = 51'h0800180000002;  // 654 G = P
+          5'd15: word = 51'h210800000291a;  // 655 jump ANY track_unsure
+          5'd16: word = 51'h2000000002dd0;  // 656 jump ALWAYS track_end
+          // track_unsure
+          5'd17: word = 51'h0400034114020;  // 657  = J BIT 2
+          5'd18: word = 51'h05288fe600000;  // 658 LINE = ZERO ADD EDGE1 if G & !P
+          5'd19: word = 51'h05298fe400000;  // 659 LINE = ZERO ADD EDGE0 if G & P
+          5'd20: word = 51'h44000000022c0;  // 660 call far
+          5'd21: word = 51'h04008fd000000;  // 661 LINE = ZERO ADD T
+          5'd22: word = 51'h200000000299b;  // 662 jump QLINE track_unsure_q
+          5'd23: word = 51'h0400034114030;  // 663  = J BIT 3
+          5'd24: word = 51'h20000000029a0;  // 664 jump ALWAYS track_unsure_lanes
+          // track_unsure_q
+          5'd25: word = 51'h0400034114040;  // 665  = J BIT 4
+          // track_unsure_lanes
+          5'd26: word = 51'h0800180000002;  // 666 G = P
+          5'd27: word = 51'h0f18000000009;  // 667 FAIL 0 if G & V
+          5'd28: word = 51'h0a10180000000;  // 668 G = 0 if V
+          5'd29: word = 51'h0508034114020;  // 669  = J BIT 2 if G
+          5'd30: word = 51'h05289fce00000;  // 670 EDGE1 = ZERO ADD B if G & !P
+          5'd31: word = 51'h052997ce00000;  // 671 EDGE0 = ZERO ADD B if G & P
           default: word = '0;
         endcase
       end
       5'd21: begin
         case (address[4:0])
-          5'd0 : word = 51'h054abfec00000;  // 672 OTHER_EDGE1 = ZERO ADD OTHER_EDGE0 if G & H
-          5'd1 : word = 51'h054ab58c04000;  // 673 OTHER_EDGE0 = OTHER_EDGE0 SUB A if G & H
-          5'd2 : word = 51'h0908200000000;  // 674 V = 0 if G
-          5'd3 : word = 51'h040034e404000;  // 675 A = EDGE1 SUB EDGE0
-          5'd4 : word = 51'h040047e800000;  // 676 T = ZERO ADD OFFSET
-          5'd5 : word = 51'h4400000002180;  // 677 call fraction
-          5'd6 : word = 51'h05088c8e00000;  // 678 LINE = EDGE0 ADD B if G
-          5'd7 : word = 51'h040035ec04000;  // 679 A = OTHER_EDGE1 SUB OTHER_EDGE0
-          5'd8 : word = 51'h040047f000000;  // 680 T = ZERO ADD OTHER_OFFSET
-          5'd9 : word = 51'h4400000002180;  // 681 call fraction
-          5'd10: word = 51'h0508ad8e00000;  // 682 OTHER = OTHER_EDGE0 ADD B if G
-          5'd11: word = 51'h0d8c000000005;  // 683 JUP 0 if G & F
-          5'd12: word = 51'h0d4a000000006;  // 684 JDOWN 0 if G & H
-          5'd13: word = 51'h0f18000000009;  // 685 FAIL 0 if G & V
-          5'd14: word = 51'h058c6fc100080;  // 686 J = ZERO ADD 8 if G & F
-          5'd15: word = 51'h054a6fc1000c0;  // 687 J = ZERO ADD 12 if G & H
-          5'd16: word = 51'h05086b4100003;  // 688 J = J ADD line if G
-          5'd17: word = 51'h1000080106b3f;  // 689 measure ERR 0xf over 1 words or go to track_end
-          5'd18: word = 51'h0d29000000003;  // 690 QTOG 0 if G & P
+          5'd0 : word = 51'h05086b4103f00;  // 672 J = J ADD -16 if G
+          5'd1 : word = 51'h05086b4100003;  // 673 J = J ADD line if G
+          5'd2 : word = 51'h050803410c080;  // 674  = J LT 8 if G
+          5'd3 : word = 51'h05296fc100000;  // 675 J = ZERO ADD 0 if G & P
+          5'd4 : word = 51'h040034e404000;  // 676 A = EDGE1 SUB EDGE0
+          5'd5 : word = 51'h040047e800000;  // 677 T = ZERO ADD OFFSET
+          5'd6 : word = 51'h4400000002420;  // 678 call fraction
+          5'd7 : word = 51'h040039e400000;  // 679 B = B ADD EDGE0
+          5'd8 : word = 51'h050801e20c000;  // 680  = B LT LINE if G
+          5'd9 : word = 51'h05298c4103ff0;  // 681 LINE = LINE ADD -1 if G & P
+          5'd10: word = 51'h0508044e0c000;  // 682  = LINE LT B if G
+          5'd11: word = 51'h05298c4100010;  // 683 LINE = LINE ADD 1 if G & P
+          5'd12: word = 51'h3c00000000000;  // 684 bend
+          5'd13: word = 51'h200000000000d;  // 685 return
+          // track_jump
+          5'd14: word = 51'h050834e404000;  // 686 A = EDGE1 SUB EDGE0 if G
+          5'd15: word = 51'h0508034114020;  // 687  = J BIT 2 if G
+          5'd16: word = 51'h05288ccc00000;  // 688 LINE = EDGE1 ADD A if G & !P
+          5'd17: word = 51'h05298c8c04000;  // 689 LINE = EDGE0 SUB A if G & P
+          5'd18: word = 51'h2000000002b4b;  // 690 jump QLINE track_jump_far
+          5'd19: word = 51'h0d0800000000b;  // 691 ETOG 0 if G
+          // track_jump_far
+          5'd20: word = 51'h44000000022c0;  // 692 call far
+          5'd21: word = 51'h04008fd000000;  // 693 LINE = ZERO ADD T
+          5'd22: word = 51'h0400034114000;  // 694  = J BIT 0
+          5'd23: word = 51'h0800180000002;  // 695 G = P
+          5'd24: word = 51'h2000000002bab;  // 696 jump QLINE track_jump_found
+          5'd25: word = 51'h0d0800000000b;  // 697 ETOG 0 if G
+          // track_jump_found
+          5'd26: word = 51'h0f18000000009;  // 698 FAIL 0 if G & V
+          5'd27: word = 51'h0a10180000000;  // 699 G = 0 if V
+          5'd28: word = 51'h0508034114020;  // 700  = J BIT 2 if G
+          5'd29: word = 51'h0908080000002;  // 701 H = P if G
+          5'd30: word = 51'h0908100000003;  // 702 F = !P if G
+          5'd31: word = 51'h058c41e604000;  // 703 T = B SUB EDGE1 if G & F
+          default: word = '0;
+        endcase
+      end
+      5'd22: begin
+        case (address[4:0])
+          5'd0 : word = 51'h054a448e04000;  // 704 T = EDGE0 SUB B if G & H
+          5'd1 : word = 51'h0508420c04000;  // 705 T = T SUB A if G
+          5'd2 : word = 51'h058c97e600000;  // 706 EDGE0 = ZERO ADD EDGE1 if G & F
+          5'd3 : word = 51'h058c9fce00000;  // 707 EDGE1 = ZERO ADD B if G & F
+          5'd4 : word = 51'h054a9fe400000;  // 708 EDGE1 = ZERO ADD EDGE0 if G & H
+          5'd5 : word = 51'h054a97ce00000;  // 709 EDGE0 = ZERO ADD B if G & H
+          5'd6 : word = 51'h050835ec04000;  // 710 A = OTHER_EDGE1 SUB OTHER_EDGE0 if G
+          5'd7 : word = 51'h0508319000000;  // 711 A = A ADD T if G
+          5'd8 : word = 51'h058cb7ee00000;  // 712 OTHER_EDGE0 = ZERO ADD OTHER_EDGE1 if G & F
+          5'd9 : word = 51'h058cbdcc00000;  // 713 OTHER_EDGE1 = OTHER_EDGE1 ADD A if G & F
+          5'd10: word = 51'h054abfec00000;  // 714 OTHER_EDGE1 = ZERO ADD OTHER_EDGE0 if G & H
+          5'd11: word = 51'h054ab58c04000;  // 715 OTHER_EDGE0 = OTHER_EDGE0 SUB A if G & H
+          5'd12: word = 51'h0908200000000;  // 716 V = 0 if G
+          5'd13: word = 51'h040034e404000;  // 717 A = EDGE1 SUB EDGE0
+          5'd14: word = 51'h040047e800000;  // 718 T = ZERO ADD OFFSET
+          5'd15: word = 51'h4400000002420;  // 719 call fraction
+          5'd16: word = 51'h05088c8e00000;  // 720 LINE = EDGE0 ADD B if G
+          5'd17: word = 51'h040035ec04000;  // 721 A = OTHER_EDGE1 SUB OTHER_EDGE0
+          5'd18: word = 51'h040047f000000;  // 722 T = ZERO ADD OTHER_OFFSET
+          5'd19: word = 51'h4400000002420;  // 723 call fraction
+          5'd20: word = 51'h0508ad8e00000;  // 724 OTHER = OTHER_EDGE0 ADD B if G
+          5'd21: word = 51'h0d8c000000005;  // 725 JUP 0 if G & F
+          5'd22: word = 51'h0d4a000000006;  // 726 JDOWN 0 if G & H
+          5'd23: word = 51'h0f18000000009;  // 727 FAIL 0 if G & V
+          5'd24: word = 51'h058c6fc100080;  // 728 J = ZERO ADD 8 if G & F
+          5'd25: word = 51'h054a6fc1000c0;  // 729 J = ZERO ADD 12 if G & H
+          5'd26: word = 51'h05086b4100003;  // 730 J = J ADD line if G
+          5'd27: word = 51'h1000080106ddf;  // 731 measure ERR 0xf over 1 words or go to track_end
+          5'd28: word = 51'h0d29000000003;  // 732 QTOG 0 if G & P
           // track_end
-          5'd19: word = 51'h3c00000000000;  // 691 bend
-          5'd20: word = 51'h200000000000d;  // 692 return
+          5'd29: word = 51'h3c00000000000;  // 733 bend
+          5'd30: word = 51'h200000000000d;  // 734 return
           default: word = '0;
         endcase
       end
