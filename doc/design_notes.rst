@@ -397,6 +397,34 @@ says otherwise.
    deskew, the case run alone, misses that comparison as well, on lanes 7,
    14, 10, and 8 and 10.
 
+8.9 Wrong edge_sel after a jump
+   On the extracted tables the ramp lost three user words on lane 13 at its
+   jump down. Deskew had left lane 13 in quarter 0 with rxclk320 592 ps
+   after ph0, 42 ps past the rule's boundary into quarter 1, where edge_sel
+   0 still hands off. When its lower I edge reached edge_sel 0's failing
+   span and the upper edge's try passed, the crossing read edge_sel with the
+   try's toggle still on, so the lane kept edge_sel 0 and took quarter 3.
+   The jump moved it to quarter 0 and edge_sel 0, but the hand-off had gone
+   to 784 ps, beyond edge_sel 0's 750 ps. The burst's check saw the garbled
+   bytes and toggled edge_sel, yet a check that counts errors could end 4
+   cycles before the burst's end, and the first user words reached the
+   samplers before the toggle. On the schematic tables lanes 13 and 14
+   carried the same wrong quarter, but the ramp jumps the lanes nearest the
+   range ends, and those were lanes 2 and 15. On the extracted tables lanes
+   0, 7, 12, 13 and 14 carried it, and lane 13 jumped.
+
+   The crossing now takes the edge_sel of the lane's own quarter. A check
+   keeps the whole spare of 32 cycles, and the codes move at the start of
+   the burst after the jump's search, where a failing check toggles edge_sel
+   and checks again, and a lane that errs on both (checked a third time on
+   the first) fails. The quarter is known only to one either way within an
+   edge_sel, so the check stays the guard: with the old crossing and the new
+   jump, lane 13's check toggled edge_sel before the settling search and no
+   user word was lost (that run missed DR-7 on lane 8 by 0.5 ps). With both
+   changes the ramp passes on both sets of tables, and the model's tracking
+   skew is unchanged (17.9 ps at fast, 11.4 ps at slow and 11.1 ps at
+   typical on the extracted tables).
+
 9. Layout of the delay pair
 ===========================
 

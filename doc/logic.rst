@@ -356,15 +356,15 @@ as its lower edge, and its code sat 6 codes off its window's centre.
 
 A measurement is given up when the burst's words left cannot hold its
 settling, its words and 32 cycles more, which puts the code back on its
-centre before user words reach the samplers (the bench's batches and the
-elastic buffer delay a code change by up to 12 cycles). A burst that runs
-late keeps the edges found so far (each search updates its edge after every
-step), puts the code back and still steps it one code towards the centre
-between them. The next burst is on the other line. I bursts run late more
-often than Q bursts, because the I edges can take a second measurement for
-the hand-off, and with the I line always next after a late burst the Q
-lines of the ramp case stood still for some 2000 words. The twin
-(model/tracking.py) does not model late bursts.
+centre, or changes edge_sel after a check, before user words reach the
+samplers (the bench's batches and the elastic buffer delay a code change by
+up to 12 cycles). A burst that runs late keeps the edges found so far (each
+search updates its edge after every step), puts the code back and still
+steps it one code towards the centre between them. The next burst is on the
+other line. I bursts run late more often than Q bursts, because the I edges
+can take a second measurement for the hand-off, and with the I line always
+next after a late burst the Q lines of the ramp case stood still for some
+2000 words. The twin (model/tracking.py) does not model late bursts.
 
 The code range must keep both edges of the centre's UI within the searches'
 reach. When a kept L0 of either line comes below 6 codes (TRACK_SEARCH_CODES
@@ -384,20 +384,34 @@ and +16 for the I and Q lines' guessed far edges):
    the other edge_sel (the point lies 1.5 UI from the code, in the other
    span), which is put back after it. The old far edge becomes the near one,
    and the other line moves its kept edges one UI with the change of UI just
-   measured added; its new far edge is a guess. Both lines' codes go to
-   their offsets between the new edges, the byte alignment moves on the same
-   word (section 6), and the burst's PRBS is checked on all four samplers; a
-   lane with errors toggles edge_sel.
-3. The port's next burst on the other line settles the guess by the same
-   wide search from it; the near edge stays and the code steps one code
-   towards the centre.
+   measured added; its new far edge is a guess. The codes stay where they
+   were, inside the windows they had.
+3. The port's next burst on the other line first moves both lines' codes to
+   their offsets between the new edges, with the byte alignment moved on the
+   same word (section 6), and checks the burst's PRBS on all four samplers.
+   A lane with errors toggles edge_sel and checks again; one that errs again
+   toggles back and checks a third time, and errors there fail it. The
+   burst then settles the guess by the same wide search from it; the near
+   edge stays and the code steps one code towards the centre.
+
+The codes move one burst after the search because the search and the move
+together can take the whole burst: on the extracted tables the ramp case's
+jump ended its search 23 words before the burst's end, its check after the
+move 1 word before it, and the toggle that the check called for reached the
+samplers after the first user words. At the start of the next burst the
+move and its check end 43 words before the end, and two more checks would
+take about 10 words (12 cycles of settling and one word each).
 
 Lanes without such work skip those bursts, and a burst on a line for which
-some lane waits for its guess on the other line is nobody's. A jump or a
-settling search that runs late is given up (J cleared, codes and edges as
-before it, edge_sel put back); the lane is marked again by a later normal
-burst. The twin's port_burst is this rule, and tests/rtl test_loop compares
-the logic with it burst by burst through a jump.
+some lane waits for its guess on the other line is nobody's. A jump that
+runs late is given up (J cleared, codes and edges as before it, edge_sel put
+back), and the lane is marked again by a later normal burst. A settling
+search that runs late keeps the moved codes and the guessed edge. A lane
+whose moved codes cannot be checked before user words fails, since the codes
+they replaced are gone; the first check starts with 50 of the burst's 64
+words left, so only a burst that began far too late does this. The twin's
+port_burst is this rule, and tests/rtl test_loop compares the logic with it
+burst by burst through a jump.
 
 6. edge_sel
 ===========
@@ -421,7 +435,11 @@ edge_sel at whole UIs only, misses a failing span narrower than one UI that
 falls between two points, and the model's spans are about half a UI.
 
 During tracking the quarter moves down by one when the codes jump one UI up
-and up by one when they jump down. The move of the alignment at a jump is
+and up by one when they jump down. Within one edge_sel the quarter is known
+only to one either way (deskew may settle either side of a boundary where
+both edge_sel values hand off, and a drift from quarter 3 to 0 or from 1 to
+2 leaves no trace), so the edge_sel a jump takes is checked on the burst's
+PRBS before user words (section 5). The move of the alignment at a jump is
 one bit; between quarters 0 and 1 edge_sel changes too and the hand-off then
 anchors the byte one clock period (four bits) earlier or later, so that jump
 moves the alignment by three bits, and a toggle of edge_sel between quarters
@@ -446,7 +464,8 @@ searched on the other edge_sel):
   traffic, across the boundary on the side where the first edge deviated
   (down from quarter 1 to 0 or 3 to 2 when the try was the lower edge's, up
   from 2 to 3 or 0 to 1 when the upper's), its delay moved with it, and
-  neither edge deviates any more.
+  neither edge deviates any more. The quarter it crosses to follows from
+  the edge_sel of its own quarter, not from the one the try holds.
 
 A deviation starts only once an edge has crossed into the failing span, and
 the code, half a UI inside, stays valid on both edge_sel values until the

@@ -89,7 +89,7 @@ class Lane:
     lost: list = field(default_factory=list)
     handoff_errors: int = 0
     failed: int = None        # burst at which the lane failed, 0 at deskew
-    unsure: list = field(default_factory=lambda: [0, 0])   # per line, +1 or -1: far edge guessed at a jump
+    unsure: list = field(default_factory=lambda: [0, 0])   # per line, +1 or -1: far edge guessed, codes to move
     mark: int = 0             # +1 or -1: the lane jumps in the port's next burst
 
     def line(self, line):
@@ -133,12 +133,13 @@ class Twin:
     two left window edges around the line's code, the lower one by LOW and
     the upper one by HIGH, four code steps at most each, and moves the code
     one step toward low + offset x UI. When a kept edge comes within the
-    search's reach of a code end, both lines jump one UI in that burst: the
-    burst's line finds its new far edge by ERR, and the other line's is its
-    old one moved by its UI and by the change the burst's line saw. The
-    samplers decide by peak distortion at the trained reference, without
-    noise. Late bursts, the hand-off during searches and the deskew's
-    codes-per-UI search are not modelled: deskew takes the exact edges."""
+    search's reach of a code end, both lines' kept edges jump one UI in that
+    burst: the burst's line finds its new far edge by ERR, and the other
+    line's is its old one moved by its UI and by the change the burst's line
+    saw. The codes follow at the start of the next burst. The samplers
+    decide by peak distortion at the trained reference, without noise. Late
+    bursts, the hand-off during searches and the deskew's codes-per-UI
+    search are not modelled: deskew takes the exact edges."""
 
     def __init__(self, table, front, codes, q_skew_s=0.0, phase_s=0.0):
         self.table = table
@@ -372,8 +373,11 @@ class Twin:
 
     def settle_guess(self, lane, line, vdd, temp, number):
         """The burst after a jump on the line whose far edge was guessed:
-        that edge by the wide search, the near edge kept, the code one step
-        toward the centre."""
+        both codes move one UI to their offsets between the edges the jump
+        left (move_codes), then the guessed edge is found by the wide
+        search, the near edge kept, and the code steps one toward the
+        centre."""
+        self.move_codes(lane, vdd, temp)
         code, low, high, offset = lane.line(line)
         direction = lane.unsure[line]
         lane.unsure[line] = 0
@@ -389,12 +393,12 @@ class Twin:
         lane.set_line(line, code, low, high, offset)
 
     def jump(self, lane, line, direction, vdd, temp, number):
-        """Both lines move one UI in a burst of their own: the burst's line
-        finds its new far edge by the wide search near its far edge plus its
-        UI, and the other line's far edge is its own moved by its UI and by
-        the change of UI the burst's line saw, a guess until that line's next
-        burst. The byte rotates one bit on the same word and edge_sel is set
-        again by the rule."""
+        """Both lines' kept edges move one UI in a burst of their own: the
+        burst's line finds its new far edge by the wide search near its far
+        edge plus its UI, and the other line's far edge is its own moved by
+        its UI and by the change of UI the burst's line saw, a guess until
+        that line's next burst. The codes stay in their windows until that
+        burst moves them."""
         lane.mark = 0
         code, low, high, offset = lane.line(line)
         old_ui = high - low
@@ -409,7 +413,7 @@ class Twin:
         if outside:
             lane.failed = number
             return
-        lane.set_line(line, code_of(low, high, offset), low, high, offset)
+        lane.set_line(line, code, low, high, offset)
 
         other = 1 - line
         code, low, high, offset = lane.line(other)
@@ -418,13 +422,21 @@ class Twin:
             low, high = high, high + ui
         else:
             low, high = low - ui, low
-        lane.set_line(other, code_of(low, high, offset), low, high, offset)
+        lane.set_line(other, code, low, high, offset)
         lane.unsure[other] = direction
 
         if direction > 0:
             lane.jumps_up += 1
         else:
             lane.jumps_down += 1
+
+    def move_codes(self, lane, vdd, temp):
+        """Both codes to their offsets between the edges a jump left, the
+        byte rotated one bit on the same word and edge_sel set again by the
+        rule."""
+        for line in (0, 1):
+            _, low, high, offset = lane.line(line)
+            lane.set_line(line, code_of(low, high, offset), low, high, offset)
         self.hand_off_after_jump(lane, vdd, temp)
 
     def hand_off_after_jump(self, lane, vdd, temp):
@@ -445,9 +457,9 @@ def code_of(low, high, offset):
 def port_burst(pairs, line, vdd, temp, number):
     """One burst of the port on one line, for (twin, lane) pairs: a burst
     is the marked lanes' jump when any lane is marked, else the burst that
-    settles the guessed far edges of this line when any lane has one, else
-    nobody's when some lane waits for its guess on the other line, else a
-    normal burst of every lane (the logic's track_line)."""
+    moves the codes and settles the guessed far edges of this line when any
+    lane has one, else nobody's when some lane waits for its guess on the
+    other line, else a normal burst of every lane (the logic's track_line)."""
     live = [(twin, lane) for twin, lane in pairs if lane.failed is None]
     if any(lane.mark for _, lane in live):
         for twin, lane in live:

@@ -368,11 +368,12 @@ def track_body(p):
     edges of its window around its code (EDGE0 below, EDGE1 above) and its
     offset from EDGE0 in 1/2^F UI of their distance. A lane whose edges come
     near a range end is marked in a normal burst (J = 1, +4 down); the port's
-    next burst is its jump (the burst's line finds its new far edge, the
-    other line's is guessed: J = 8 or 16 for the I or Q line's guess, +4
-    down), and the next burst on the other line settles the guess. Lanes
-    without such work skip those bursts. T holds the line's code to fall
-    back on if the burst runs late."""
+    next burst is its jump, which moves the kept edges one UI (the burst's
+    line finds its new far edge, the other line's is guessed: J = 8 or 16
+    for the I or Q line's guess, +4 down). The next burst on the other line
+    moves both codes between the new edges, checks them and settles the
+    guess. Lanes without such work skip those bursts. T holds the line's
+    code to fall back on if the burst runs late."""
     p.label("track_line")
     p.copy("T", "LINE")
     p.alu("GE", "", "J", imm=1)
@@ -429,9 +430,37 @@ def track_body(p):
     p.jump("track_unsure", "ANY", when="G")
     p.jump("track_end")
 
+    # both codes one UI, to their offsets between the edges that the jump
+    # left, with the byte rotated on the same word. They move at the start
+    # of this burst, which leaves the checks below time to end before user
+    # words, whatever the search at the jump took.
+    p.label("track_unsure")
+    p.flag("V", 0, when="G")
+    for line, edge0, edge1, offset in (("LINE", "EDGE0", "EDGE1", "OFFSET"),
+                                       ("OTHER", "OTHER_EDGE0", "OTHER_EDGE1", "OTHER_OFFSET")):
+        p.alu("SUB", "A", edge1, edge0)
+        p.copy("T", offset)
+        p.call("fraction")
+        p.alu("ADD", line, edge0, "B", when="G")
+    p.alu("BIT", "", "J", imm=2, when="G")
+    p.lane("JUP", when="G & !P")
+    p.lane("JDOWN", when="G & P")
+    p.fail(when="G & V")
+    p.flag("G", 0, when="V")
+    p.copy("T", "LINE")
+
+    # the new codes on the burst's PRBS on all four samplers: a lane with
+    # errors takes the other edge_sel and checks again, and one that errs
+    # there too goes back and checks a third time (F: not yet clean)
+    p.flag("F", 1, when="G")
+    p.measure("ERR", 0xF, 1, long=True, count=True, late="track_unchecked")
+    p.flag("F", "P", when="G")
+    p.lane("QTOG", when="G & F")
+    p.jump("track_recheck", "ANY", when="G & F")
+
     # the guessed far edge of this line, by the wide search; the near edge
     # stays and the code steps towards the centre
-    p.label("track_unsure")
+    p.label("track_settle")
     p.alu("BIT", "", "J", imm=2)
     p.copy("LINE", "EDGE1", when="G & !P")
     p.copy("LINE", "EDGE0", when="G & P")
@@ -456,6 +485,28 @@ def track_body(p):
     p.alu("LT", "", "J", imm=8, when="G")
     p.set("J", 0, when="G & P")
     step_to_centre(p, "G")
+    p.simple("BEND")
+    p.ret()
+
+    # the other edge_sel, then the first again
+    p.label("track_recheck")
+    p.measure("ERR", 0xF, 1, count=True, late="track_unchecked")
+    p.flag("F", "P", when="G & F")
+    p.lane("QTOG", when="G & F")
+    p.jump("track_recheck_back", "ANY", when="G & F")
+    p.jump("track_settle")
+    p.label("track_recheck_back")
+    p.measure("ERR", 0xF, 1, count=True, late="track_unchecked")
+    p.fail(when="G & F & P")
+    p.jump("track_settle")
+
+    # New codes that could not be checked before user words would carry
+    # them unchecked, and the codes they replaced are gone, so those lanes
+    # fail. The checks start early in the burst, so this takes a burst that
+    # began far too late.
+    p.label("track_unchecked")
+    p.fail(when="G & F")
+    p.set("J", 0)
     p.simple("BEND")
     p.ret()
 
@@ -494,7 +545,8 @@ def track_body(p):
     p.copy("EDGE0", "B", when="G & H")
 
     # the other line moves its kept edges one UI, with that change added;
-    # its far edge is a guess until its next burst
+    # its far edge is a guess until its next burst. The codes stay in the
+    # windows they had until that burst moves them.
     p.alu("SUB", "A", "OTHER_EDGE1", "OTHER_EDGE0", when="G")
     p.alu("ADD", "A", "A", "T", when="G")
     p.copy("OTHER_EDGE0", "OTHER_EDGE1", when="G & F")
@@ -502,25 +554,10 @@ def track_body(p):
     p.copy("OTHER_EDGE1", "OTHER_EDGE0", when="G & H")
     p.alu("SUB", "OTHER_EDGE0", "OTHER_EDGE0", "A", when="G & H")
 
-    # both codes at their offsets, the byte rotated on the same word
-    p.flag("V", 0, when="G")
-    for line, edge0, edge1, offset in (("LINE", "EDGE0", "EDGE1", "OFFSET"),
-                                       ("OTHER", "OTHER_EDGE0", "OTHER_EDGE1", "OTHER_OFFSET")):
-        p.alu("SUB", "A", edge1, edge0)
-        p.copy("T", offset)
-        p.call("fraction")
-        p.alu("ADD", line, edge0, "B", when="G")
-    p.lane("JUP", when="G & F")
-    p.lane("JDOWN", when="G & H")
-    p.fail(when="G & V")
     # J: the other line's guess (16 for Q, 8 for I: 8 + the line's 8 or 0), +4 down
     p.set("J", 8, when="G & F")
     p.set("J", 12, when="G & H")
     p.alu("ADD", "J", "J", imm="line", when="G")
-
-    # checked on the burst's PRBS; a lane with errors takes the other edge_sel
-    p.measure("ERR", 0xF, 1, long=True, count=True, late="track_end")
-    p.lane("QTOG", when="G & P")
     p.label("track_end")
     p.simple("BEND")
     p.ret()

@@ -362,8 +362,15 @@ module wadiq_lanes
                           search_flip[lane] <= 1'b0;
                           if (other && search_flip[lane]) begin
                             logic signed [6:0] moved;
-                            if (!k) next_quarter = edge_sel[lane] ? 2'd0 : 2'd2;
-                            else    next_quarter = edge_sel[lane] ? 2'd3 : 2'd1;
+                            logic              own;
+                            // The quarter's own edge_sel, not the output,
+                            // which the try still holds toggled: with the
+                            // output the lane kept its edge_sel, took its
+                            // other quarter, and a later jump then chose
+                            // the failing edge_sel.
+                            own = ^quarter[lane];
+                            if (!k) next_quarter = own ? 2'd0 : 2'd2;
+                            else    next_quarter = own ? 2'd3 : 2'd1;
                             moved = 7'($signed({1'b0, delay[lane]}))
                                   + ((next_quarter == 2'd0) ? -7'sd4 : (next_quarter == 2'd1) ? 7'sd4 : 7'sd0);
                             quarter[lane] <= next_quarter;

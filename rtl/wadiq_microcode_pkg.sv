@@ -810,112 +810,139 @@ package wadiq_microcode_pkg;
           // track_special
           5'd5 : word = 51'h0400034114000;  // 645  = J BIT 0
           5'd6 : word = 51'h0800180000002;  // 646 G = P
-          5'd7 : word = 51'h2108000002aea;  // 647 jump ANY track_jump
+          5'd7 : word = 51'h2108000002cea;  // 647 jump ANY track_jump
           5'd8 : word = 51'h20000000028db;  // 648 jump QLINE track_special_q
           5'd9 : word = 51'h0400034114030;  // 649  = J BIT 3
           5'd10: word = 51'h0800180000002;  // 650 G = P
           5'd11: word = 51'h210800000291a;  // 651 jump ANY track_unsure
-          5'd12: word = 51'h2000000002dd0;  // 652 jump ALWAYS track_end
+          5'd12: word = 51'h2000000002ef0;  // 652 jump ALWAYS track_end
           // track_special_q
           5'd13: word = 51'h0400034114040;  // 653  = J BIT 4
           5'd14: word = 51'h0800180000002;  // 654 G = P
           5'd15: word = 51'h210800000291a;  // 655 jump ANY track_unsure
-          5'd16: word = 51'h2000000002dd0;  // 656 jump ALWAYS track_end
+          5'd16: word = 51'h2000000002ef0;  // 656 jump ALWAYS track_end
           // track_unsure
-          5'd17: word = 51'h0400034114020;  // 657  = J BIT 2
-          5'd18: word = 51'h05288fe600000;  // 658 LINE = ZERO ADD EDGE1 if G & !P
-          5'd19: word = 51'h05298fe400000;  // 659 LINE = ZERO ADD EDGE0 if G & P
-          5'd20: word = 51'h44000000022c0;  // 660 call far
-          5'd21: word = 51'h04008fd000000;  // 661 LINE = ZERO ADD T
-          5'd22: word = 51'h200000000299b;  // 662 jump QLINE track_unsure_q
-          5'd23: word = 51'h0400034114030;  // 663  = J BIT 3
-          5'd24: word = 51'h20000000029a0;  // 664 jump ALWAYS track_unsure_lanes
-          // track_unsure_q
-          5'd25: word = 51'h0400034114040;  // 665  = J BIT 4
-          // track_unsure_lanes
-          5'd26: word = 51'h0800180000002;  // 666 G = P
-          5'd27: word = 51'h0f18000000009;  // 667 FAIL 0 if G & V
-          5'd28: word = 51'h0a10180000000;  // 668 G = 0 if V
-          5'd29: word = 51'h0508034114020;  // 669  = J BIT 2 if G
-          5'd30: word = 51'h05289fce00000;  // 670 EDGE1 = ZERO ADD B if G & !P
-          5'd31: word = 51'h052997ce00000;  // 671 EDGE0 = ZERO ADD B if G & P
+          5'd17: word = 51'h0908200000000;  // 657 V = 0 if G
+          5'd18: word = 51'h040034e404000;  // 658 A = EDGE1 SUB EDGE0
+          5'd19: word = 51'h040047e800000;  // 659 T = ZERO ADD OFFSET
+          5'd20: word = 51'h4400000002420;  // 660 call fraction
+          5'd21: word = 51'h05088c8e00000;  // 661 LINE = EDGE0 ADD B if G
+          5'd22: word = 51'h040035ec04000;  // 662 A = OTHER_EDGE1 SUB OTHER_EDGE0
+          5'd23: word = 51'h040047f000000;  // 663 T = ZERO ADD OTHER_OFFSET
+          5'd24: word = 51'h4400000002420;  // 664 call fraction
+          5'd25: word = 51'h0508ad8e00000;  // 665 OTHER = OTHER_EDGE0 ADD B if G
+          5'd26: word = 51'h0508034114020;  // 666  = J BIT 2 if G
+          5'd27: word = 51'h0d28000000005;  // 667 JUP 0 if G & !P
+          5'd28: word = 51'h0d29000000006;  // 668 JDOWN 0 if G & P
+          5'd29: word = 51'h0f18000000009;  // 669 FAIL 0 if G & V
+          5'd30: word = 51'h0a10180000000;  // 670 G = 0 if V
+          5'd31: word = 51'h040047e200000;  // 671 T = ZERO ADD LINE
           default: word = '0;
         endcase
       end
       5'd21: begin
         case (address[4:0])
-          5'd0 : word = 51'h05086b4103f00;  // 672 J = J ADD -16 if G
-          5'd1 : word = 51'h05086b4100003;  // 673 J = J ADD line if G
-          5'd2 : word = 51'h050803410c080;  // 674  = J LT 8 if G
-          5'd3 : word = 51'h05296fc100000;  // 675 J = ZERO ADD 0 if G & P
-          5'd4 : word = 51'h040034e404000;  // 676 A = EDGE1 SUB EDGE0
-          5'd5 : word = 51'h040047e800000;  // 677 T = ZERO ADD OFFSET
-          5'd6 : word = 51'h4400000002420;  // 678 call fraction
-          5'd7 : word = 51'h040039e400000;  // 679 B = B ADD EDGE0
-          5'd8 : word = 51'h050801e20c000;  // 680  = B LT LINE if G
-          5'd9 : word = 51'h05298c4103ff0;  // 681 LINE = LINE ADD -1 if G & P
-          5'd10: word = 51'h0508044e0c000;  // 682  = LINE LT B if G
-          5'd11: word = 51'h05298c4100010;  // 683 LINE = LINE ADD 1 if G & P
-          5'd12: word = 51'h3c00000000000;  // 684 bend
-          5'd13: word = 51'h200000000000d;  // 685 return
-          // track_jump
-          5'd14: word = 51'h050834e404000;  // 686 A = EDGE1 SUB EDGE0 if G
-          5'd15: word = 51'h0508034114020;  // 687  = J BIT 2 if G
-          5'd16: word = 51'h05288ccc00000;  // 688 LINE = EDGE1 ADD A if G & !P
-          5'd17: word = 51'h05298c8c04000;  // 689 LINE = EDGE0 SUB A if G & P
-          5'd18: word = 51'h2000000002b4b;  // 690 jump QLINE track_jump_far
-          5'd19: word = 51'h0d0800000000b;  // 691 ETOG 0 if G
-          // track_jump_far
-          5'd20: word = 51'h44000000022c0;  // 692 call far
-          5'd21: word = 51'h04008fd000000;  // 693 LINE = ZERO ADD T
-          5'd22: word = 51'h0400034114000;  // 694  = J BIT 0
-          5'd23: word = 51'h0800180000002;  // 695 G = P
-          5'd24: word = 51'h2000000002bab;  // 696 jump QLINE track_jump_found
-          5'd25: word = 51'h0d0800000000b;  // 697 ETOG 0 if G
-          // track_jump_found
-          5'd26: word = 51'h0f18000000009;  // 698 FAIL 0 if G & V
-          5'd27: word = 51'h0a10180000000;  // 699 G = 0 if V
-          5'd28: word = 51'h0508034114020;  // 700  = J BIT 2 if G
-          5'd29: word = 51'h0908080000002;  // 701 H = P if G
-          5'd30: word = 51'h0908100000003;  // 702 F = !P if G
-          5'd31: word = 51'h058c41e604000;  // 703 T = B SUB EDGE1 if G & F
+          5'd0 : word = 51'h0908100000001;  // 672 F = 1 if G
+          5'd1 : word = 51'h1000080106caf;  // 673 measure ERR 0xf over 1 words or go to track_unchecked
+          5'd2 : word = 51'h0908100000002;  // 674 F = P if G
+          5'd3 : word = 51'h0d8c000000003;  // 675 QTOG 0 if G & F
+          5'd4 : word = 51'h218c000002c2a;  // 676 jump ANY track_recheck
+          // track_settle
+          5'd5 : word = 51'h0400034114020;  // 677  = J BIT 2
+          5'd6 : word = 51'h05288fe600000;  // 678 LINE = ZERO ADD EDGE1 if G & !P
+          5'd7 : word = 51'h05298fe400000;  // 679 LINE = ZERO ADD EDGE0 if G & P
+          5'd8 : word = 51'h44000000022c0;  // 680 call far
+          5'd9 : word = 51'h04008fd000000;  // 681 LINE = ZERO ADD T
+          5'd10: word = 51'h2000000002adb;  // 682 jump QLINE track_unsure_q
+          5'd11: word = 51'h0400034114030;  // 683  = J BIT 3
+          5'd12: word = 51'h2000000002ae0;  // 684 jump ALWAYS track_unsure_lanes
+          // track_unsure_q
+          5'd13: word = 51'h0400034114040;  // 685  = J BIT 4
+          // track_unsure_lanes
+          5'd14: word = 51'h0800180000002;  // 686 G = P
+          5'd15: word = 51'h0f18000000009;  // 687 FAIL 0 if G & V
+          5'd16: word = 51'h0a10180000000;  // 688 G = 0 if V
+          5'd17: word = 51'h0508034114020;  // 689  = J BIT 2 if G
+          5'd18: word = 51'h05289fce00000;  // 690 EDGE1 = ZERO ADD B if G & !P
+          5'd19: word = 51'h052997ce00000;  // 691 EDGE0 = ZERO ADD B if G & P
+          5'd20: word = 51'h05086b4103f00;  // 692 J = J ADD -16 if G
+          5'd21: word = 51'h05086b4100003;  // 693 J = J ADD line if G
+          5'd22: word = 51'h050803410c080;  // 694  = J LT 8 if G
+          5'd23: word = 51'h05296fc100000;  // 695 J = ZERO ADD 0 if G & P
+          5'd24: word = 51'h040034e404000;  // 696 A = EDGE1 SUB EDGE0
+          5'd25: word = 51'h040047e800000;  // 697 T = ZERO ADD OFFSET
+          5'd26: word = 51'h4400000002420;  // 698 call fraction
+          5'd27: word = 51'h040039e400000;  // 699 B = B ADD EDGE0
+          5'd28: word = 51'h050801e20c000;  // 700  = B LT LINE if G
+          5'd29: word = 51'h05298c4103ff0;  // 701 LINE = LINE ADD -1 if G & P
+          5'd30: word = 51'h0508044e0c000;  // 702  = LINE LT B if G
+          5'd31: word = 51'h05298c4100010;  // 703 LINE = LINE ADD 1 if G & P
           default: word = '0;
         endcase
       end
       5'd22: begin
         case (address[4:0])
-          5'd0 : word = 51'h054a448e04000;  // 704 T = EDGE0 SUB B if G & H
-          5'd1 : word = 51'h0508420c04000;  // 705 T = T SUB A if G
-          5'd2 : word = 51'h058c97e600000;  // 706 EDGE0 = ZERO ADD EDGE1 if G & F
-          5'd3 : word = 51'h058c9fce00000;  // 707 EDGE1 = ZERO ADD B if G & F
-          5'd4 : word = 51'h054a9fe400000;  // 708 EDGE1 = ZERO ADD EDGE0 if G & H
-          5'd5 : word = 51'h054a97ce00000;  // 709 EDGE0 = ZERO ADD B if G & H
-          5'd6 : word = 51'h050835ec04000;  // 710 A = OTHER_EDGE1 SUB OTHER_EDGE0 if G
-          5'd7 : word = 51'h0508319000000;  // 711 A = A ADD T if G
-          5'd8 : word = 51'h058cb7ee00000;  // 712 OTHER_EDGE0 = ZERO ADD OTHER_EDGE1 if G & F
-          5'd9 : word = 51'h058cbdcc00000;  // 713 OTHER_EDGE1 = OTHER_EDGE1 ADD A if G & F
-          5'd10: word = 51'h054abfec00000;  // 714 OTHER_EDGE1 = ZERO ADD OTHER_EDGE0 if G & H
-          5'd11: word = 51'h054ab58c04000;  // 715 OTHER_EDGE0 = OTHER_EDGE0 SUB A if G & H
-          5'd12: word = 51'h0908200000000;  // 716 V = 0 if G
-          5'd13: word = 51'h040034e404000;  // 717 A = EDGE1 SUB EDGE0
-          5'd14: word = 51'h040047e800000;  // 718 T = ZERO ADD OFFSET
-          5'd15: word = 51'h4400000002420;  // 719 call fraction
-          5'd16: word = 51'h05088c8e00000;  // 720 LINE = EDGE0 ADD B if G
-          5'd17: word = 51'h040035ec04000;  // 721 A = OTHER_EDGE1 SUB OTHER_EDGE0
-          5'd18: word = 51'h040047f000000;  // 722 T = ZERO ADD OTHER_OFFSET
-          5'd19: word = 51'h4400000002420;  // 723 call fraction
-          5'd20: word = 51'h0508ad8e00000;  // 724 OTHER = OTHER_EDGE0 ADD B if G
-          5'd21: word = 51'h0d8c000000005;  // 725 JUP 0 if G & F
-          5'd22: word = 51'h0d4a000000006;  // 726 JDOWN 0 if G & H
-          5'd23: word = 51'h0f18000000009;  // 727 FAIL 0 if G & V
-          5'd24: word = 51'h058c6fc100080;  // 728 J = ZERO ADD 8 if G & F
-          5'd25: word = 51'h054a6fc1000c0;  // 729 J = ZERO ADD 12 if G & H
-          5'd26: word = 51'h05086b4100003;  // 730 J = J ADD line if G
-          5'd27: word = 51'h1000080106ddf;  // 731 measure ERR 0xf over 1 words or go to track_end
-          5'd28: word = 51'h0d29000000003;  // 732 QTOG 0 if G & P
+          5'd0 : word = 51'h3c00000000000;  // 704 bend
+          5'd1 : word = 51'h200000000000d;  // 705 return
+          // track_recheck
+          5'd2 : word = 51'h1000080006caf;  // 706 measure ERR 0xf over 1 words or go to track_unchecked
+          5'd3 : word = 51'h098c100000002;  // 707 F = P if G & F
+          5'd4 : word = 51'h0d8c000000003;  // 708 QTOG 0 if G & F
+          5'd5 : word = 51'h218c000002c7a;  // 709 jump ANY track_recheck_back
+          5'd6 : word = 51'h2000000002a50;  // 710 jump ALWAYS track_settle
+          // track_recheck_back
+          5'd7 : word = 51'h1000080006caf;  // 711 measure ERR 0xf over 1 words or go to track_unchecked
+          5'd8 : word = 51'h0dad000000009;  // 712 FAIL 0 if G & F & P
+          5'd9 : word = 51'h2000000002a50;  // 713 jump ALWAYS track_settle
+          // track_unchecked
+          5'd10: word = 51'h0d8c000000009;  // 714 FAIL 0 if G & F
+          5'd11: word = 51'h04006fc100000;  // 715 J = ZERO ADD 0
+          5'd12: word = 51'h3c00000000000;  // 716 bend
+          5'd13: word = 51'h200000000000d;  // 717 return
+          // track_jump
+          5'd14: word = 51'h050834e404000;  // 718 A = EDGE1 SUB EDGE0 if G
+          5'd15: word = 51'h0508034114020;  // 719  = J BIT 2 if G
+          5'd16: word = 51'h05288ccc00000;  // 720 LINE = EDGE1 ADD A if G & !P
+          5'd17: word = 51'h05298c8c04000;  // 721 LINE = EDGE0 SUB A if G & P
+          5'd18: word = 51'h2000000002d4b;  // 722 jump QLINE track_jump_far
+          5'd19: word = 51'h0d0800000000b;  // 723 ETOG 0 if G
+          // track_jump_far
+          5'd20: word = 51'h44000000022c0;  // 724 call far
+          5'd21: word = 51'h04008fd000000;  // 725 LINE = ZERO ADD T
+          5'd22: word = 51'h0400034114000;  // 726  = J BIT 0
+          5'd23: word = 51'h0800180000002;  // 727 G = P
+          5'd24: word = 51'h2000000002dab;  // 728 jump QLINE track_jump_found
+          5'd25: word = 51'h0d0800000000b;  // 729 ETOG 0 if G
+          // track_jump_found
+          5'd26: word = 51'h0f18000000009;  // 730 FAIL 0 if G & V
+          5'd27: word = 51'h0a10180000000;  // 731 G = 0 if V
+          5'd28: word = 51'h0508034114020;  // 732  = J BIT 2 if G
+          5'd29: word = 51'h0908080000002;  // 733 H = P if G
+          5'd30: word = 51'h0908100000003;  // 734 F = !P if G
+          5'd31: word = 51'h058c41e604000;  // 735 T = B SUB EDGE1 if G & F
+          default: word = '0;
+        endcase
+      end
+      5'd23: begin
+        case (address[4:0])
+          5'd0 : word = 51'h054a448e04000;  // 736 T = EDGE0 SUB B if G & H
+          5'd1 : word = 51'h0508420c04000;  // 737 T = T SUB A if G
+          5'd2 : word = 51'h058c97e600000;  // 738 EDGE0 = ZERO ADD EDGE1 if G & F
+          5'd3 : word = 51'h058c9fce00000;  // 739 EDGE1 = ZERO ADD B if G & F
+          5'd4 : word = 51'h054a9fe400000;  // 740 EDGE1 = ZERO ADD EDGE0 if G & H
+          5'd5 : word = 51'h054a97ce00000;  // 741 EDGE0 = ZERO ADD B if G & H
+          5'd6 : word = 51'h050835ec04000;  // 742 A = OTHER_EDGE1 SUB OTHER_EDGE0 if G
+          5'd7 : word = 51'h0508319000000;  // 743 A = A ADD T if G
+          5'd8 : word = 51'h058cb7ee00000;  // 744 OTHER_EDGE0 = ZERO ADD OTHER_EDGE1 if G & F
+          5'd9 : word = 51'h058cbdcc00000;  // 745 OTHER_EDGE1 = OTHER_EDGE1 ADD A if G & F
+          5'd10: word = 51'h054abfec00000;  // 746 OTHER_EDGE1 = ZERO ADD OTHER_EDGE0 if G & H
+          5'd11: word = 51'h054ab58c04000;  // 747 OTHER_EDGE0 = OTHER_EDGE0 SUB A if G & H
+          5'd12: word = 51'h058c6fc100080;  // 748 J = ZERO ADD 8 if G & F
+          5'd13: word = 51'h054a6fc1000c0;  // 749 J = ZERO ADD 12 if G & H
+          5'd14: word = 51'h05086b4100003;  // 750 J = J ADD line if G
           // track_end
-          5'd29: word = 51'h3c00000000000;  // 733 bend
-          5'd30: word = 51'h200000000000d;  // 734 return
+          5'd15: word = 51'h3c00000000000;  // 751 bend
+          5'd16: word = 51'h200000000000d;  // 752 return
           default: word = '0;
         endcase
       end

@@ -30,7 +30,7 @@ package wadiq_pkg;
   localparam int SETTLE_CYCLES      = 12;     // clk320 cycles after a code change
   localparam int TIMEOUT_WORDS      = 8192;
   localparam int INTERVAL_MIN       = 128;
-  localparam int BURST_SPARE_CYCLES = 32;     // a burst measurement and a code put back, before user words
+  localparam int BURST_SPARE_CYCLES = 32;     // a code or edge_sel change after a measurement, before user words
   /* verilator lint_on UNUSEDPARAM */
 
   // ---------------------------------------------------------------------------

@@ -223,12 +223,12 @@ module wadiq_sequencer
   logic       late_measure;
   logic [9:0] burst_need;
   // a measurement with a late target must see burst words to its end: its
-  // settling, its words and a spare, against the words the burst has left;
-  // a check that counts errors leaves the codes where they are, so it needs
-  // no time to put a code back
+  // settling, its words and a spare, against the words the burst has left.
+  // A check that counts errors leaves the codes where they are but may be
+  // followed by a change of edge_sel, so it keeps the whole spare too.
   assign target       = instr.imm;
   assign burst_need   = (instr.bimm ? {1'b0, settle_cycles, 1'b0} : {2'd0, settle_cycles})
-                      + (10'd4 << instr.shift) + (instr.dst[0] ? 10'd4 : 10'(BURST_SPARE_CYCLES));
+                      + (10'd4 << instr.shift) + 10'(BURST_SPARE_CYCLES);
   assign late_measure = (instr.op == OP_MEAS) && (instr.imm != 10'd0)
                       && ({1'b0, burst_left, 2'b00} < burst_need);
 

@@ -150,13 +150,17 @@ def test_jump_moves_both_lines_one_ui(table, front):
     code, low, high, offset = lane.line(0)
     assert lane.failed is None
     assert low == i_before[2] and high in edges and low < high
-    assert code == tracking.centre_code(low, high, offset) and code > i_before[0]
-    assert lane.low_q == q_before[2] and lane.q_code > q_before[0] and lane.unsure == [0, 1]
-    assert lane.jumps_up == 1 and lane.edge_sel == twin.rule_edge_sel(lane, vdd, temp)
+    assert lane.low_q == q_before[2] and lane.unsure == [0, 1] and lane.jumps_up == 1
+
+    # the codes keep their windows until the next burst moves them
+    assert (lane.i_code, lane.q_code) == (i_before[0], q_before[0])
+    twin.move_codes(lane, vdd, temp)
+    assert lane.i_code == tracking.centre_code(low, high, offset) and lane.i_code > i_before[0]
+    assert lane.q_code > q_before[0] and lane.edge_sel == twin.rule_edge_sel(lane, vdd, temp)
 
     # a burst that finds a kept edge within the search's reach of code 0
     # marks the lane; the next burst is its jump, and the next on each line
-    # settles that line's guessed far edge
+    # moves the codes and settles that line's guessed far edge
     lane = twin.start(vdd, temp)
     lane.low_q = tracking.SEARCH_CODES
     twin.burst(lane, 0, vdd, temp, 0)
@@ -164,12 +168,14 @@ def test_jump_moves_both_lines_one_ui(table, front):
     lane = twin.start(vdd, temp)
     lane.mark = 1
     twin.burst(lane, 1, vdd, temp, 1)
-    assert lane.mark == 0 and lane.jumps_up == 1 and lane.i_code > i_before[0]
+    assert lane.mark == 0 and lane.jumps_up == 1 and lane.i_code == i_before[0]
     assert lane.unsure == [1, 0]
     code, low, high, offset = lane.line(0)
     twin.burst(lane, 0, vdd, temp, 2)
     assert lane.unsure == [0, 0] and abs(lane.high_i - high) <= tracking.JUMP_REACH
     assert lane.high_i in twin.left_edges(0, vdd, temp)
+    assert abs(lane.i_code - tracking.centre_code(low, high, offset)) <= tracking.STEP_CODES
+    assert lane.i_code > i_before[0] and lane.q_code > q_before[0]
 
 
 def test_small_drift_is_tracked(table, front):

@@ -32,8 +32,8 @@ Each leaf block is one hand-written SPICE subcircuit under `spice/`. The
 higher levels `lane_tx`, `lane_rx` and `clock_rx` only connect leaves. The
 delay pair (both delay lines and the phase buffer) is drawn by
 `layout/delay_pair.py` and signed off as drawn and extracted in
-`signoff/delay_pair.toml`, while the lane still simulates its schematic with
-estimated wire loads (section 2.6). The channel (`benches/channel.sp`) is a
+`signoff/delay_pair.toml`, and every bench of the lane simulates its
+extracted netlist (section 2.6). The channel (`benches/channel.sp`) is a
 testbench model, not IP.
 
 The port logic (`rtl/`, top `wadiq_port`, described in `doc/logic.rst`) runs
