@@ -425,6 +425,21 @@ says otherwise.
    skew is unchanged (17.9 ps at fast, 11.4 ps at slow and 11.1 ps at
    typical on the extracted tables).
 
+8.10 Quadrature left by training
+   With notes 8.8 and 8.9 in, tracking_ramp missed its DR-7 comparison on
+   one lane of the extracted tables by 0.14 ps and on two lanes of the
+   schematic ones. Training left lanes up to 3.5 codes from quadrature,
+   mostly where deskew moved a pair a whole UI with a code difference
+   measured a UI away, and the first bursts moved each line up to two codes
+   to its offset in 64ths. The I/Q step now measures such a pair again a UI
+   nearer the middle, Q - I takes the mean of the marks and of the two
+   windows' middles, and the offsets are held in 256ths between the means
+   of four edge searches. Lanes now leave training within 1.2 codes. The
+   bench passes on the extracted tables with 0.47 ps left on the closest
+   lane, and on the schematic tables misses on two lanes by up to 1.33 ps,
+   because tracking's own scatter of about a code on either line is the
+   size of the allowance (``doc/logic.rst``, section 9.2).
+
 9. Layout of the delay pair
 ===========================
 

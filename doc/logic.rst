@@ -234,7 +234,7 @@ tracking_ramp in one simulation, and failed at CPU with 33 codes per UI.
 
 The steps and their checks are listed below. Word counts are those of the
 16-lane smoke training (tests/rtl/smoke.py, a behavioural stand-in lane
-with 2 ps code steps), read every 16 words: 7776 words in all. Those of
+with 2 ps code steps), read every 16 words: 8288 words in all. Those of
 the logic bench on the model are in section 9.
 
 .. list-table::
@@ -285,27 +285,35 @@ the logic bench on the model are in section 9.
        step. In each round the lanes whose sampler 0 reads the mark there
        centre I between the two flips of the marked bit, and lanes whose
        mark was found in the previous round centre Q between sampler 1's
-       flips on the next bit.
+       flips on the next bit. A lane whose pair then has its middle more
+       than half a UI from code 256 takes the bit centre one UI nearer and
+       goes through the five rounds once more, so that deskew need not move
+       the pair with a code difference measured a UI away.
      - no mark seen, a flip missing, or \|Q - I\| above the trim limit
-     - 1712
+     - 1744
    * - DESKEW (5)
      - PRBS-7
      - Each line's own window is searched with LOW (section 3.4), the other
        line held at its I/Q code, each edge from a quarter UI inside that
-       code (steps of 4 and two refinements). The window of all four
+       code (steps of 4 and two refinements). Where the difference of the
+       two windows' middles lies within two codes of the I/Q step's Q - I,
+       the mean of the two is taken as Q - I. The window of all four
        samplers is where the two overlap, in I codes. The pair is centred in
-       it and moved by whole UIs until its middle is within half a UI of
-       code 256. edge_sel is then set (section 6) and checked on 4 words of
-       PRBS-7. Last, each line finds the left edges of its own window below
-       and above its code (section 5), the lower one with LOW and the upper
-       one with HIGH (section 3.4), four words a point, in steps of 4 with
-       two refinements. The upper search starts 24 codes above the lower
-       edge and a UI of the CPU step and goes down from a clean start or up
-       from a flagged one. Each line's offset between its edges is then
-       kept.
+       it and moved by whole UIs until its middle is within 17/32 UI of
+       code 256 (the I/Q step left it within half a UI, and the slack keeps
+       the centring from moving it). edge_sel is then set (section 6) and
+       checked on 4 words of PRBS-7. Last, each line finds the left edges
+       of its own window below and above its code (section 5), the lower
+       one with LOW and the upper one with HIGH (section 3.4), four words a
+       point, in steps of 4 with two refinements. The upper search starts
+       24 codes above the lower edge and a UI of the CPU step and goes down
+       from a clean start or up from a flagged one. Each edge is then
+       searched four times more by tracking's own search of one word a
+       point (section 5), each from the last, and each line keeps its offset
+       between the means of those edges.
      - an edge not found, the two windows apart, or errors with both
        edge_sel values
-     - 1456
+     - 1936
    * - ALIGN (6)
      - marker blocks, then DATA
      - Word alignment as in section 3.3. The far transmitter then sends
@@ -333,18 +341,19 @@ that misses its control or check word three times in a row fails with step
 TRACK.
 
 Bursts alternate between the I line (samplers 0 and 2) and the Q line
-(samplers 1 and 3). Each line keeps the two left edges L0 <= X < L1 of its
-own error-free window around its code X (a left edge is the lowest clean
-code above errors) and its offset O from L0 in 1/64 UI, taken at deskew as
-the rounded 64 (X - L0) / (L1 - L0). The UI that holds the line's centre is
-U = L1 - L0, measured again in every burst. In a burst the line's two edges
-are searched again, L0 with LOW and L1 with HIGH (section 3.4), one word a
-point: the estimate is measured, then the code steps one code at a time
-towards the change, four codes at most, and the first clean code above
-flagged ones is taken (or the last code tried when no change came). The
-line's code then moves one code towards L0 + floor(O U / 64). The first
-point of a search settles 24 clk320 cycles and each step 12, so one edge
-costs 33 to 117 cycles.
+(samplers 1 and 3). Each line keeps the two left edges L0 <= X < L1 of its own
+error-free window around its code X (a left edge is the lowest clean code
+above errors) and its offset O from L0 in 1/256 UI, taken at deskew as
+256 (X - L0) / (L1 - L0) rounded up, with L0 and L1 the means of deskew's four
+searches of each edge, so that up to 256 codes per UI the centre between those
+means is X itself. The UI that holds the line's centre is U = L1 - L0,
+measured again in every burst. In a burst the line's two edges are searched
+again, L0 with LOW and L1 with HIGH (section 3.4), one word a point: the
+estimate is measured, then the code steps one code at a time towards the
+change, four codes at most, and the first clean code above flagged ones is
+taken (or the last code tried when no change came). The line's code then moves
+one code towards L0 + floor(O U / 256). The first point of a search settles 24
+clk320 cycles and each step 12, so one edge costs 33 to 117 cycles.
 
 An I edge search whose step meets garbled bytes (three samplers off PRBS)
 has stepped into the hand-off's failing span, not onto the data edge. The
@@ -737,25 +746,49 @@ about 171 us a cycle for both dies and the model.
 Every case passes. In tracking_ramp the largest ph1 - ph0 error at the end
 of the ramp is 3.05 ps against an allowance of 3.58 ps (two code steps at
 fast), where Q held at its trained code distance would have been up to
-13.1 ps out. On the tables before they were regenerated (run
-build/work/logic/full6, 46.9 CPU s) the same logic passed the other ten
-cases and tracking_ramp missed the DR-7 comparison on lanes 0, 4, 6, 8, 9
-and 15 by up to 7.2 ps. Its lanes left training with ph1 - ph0 up to 8 ps
-from one UI, and tracking keeps each line at its offset between its own
-edges, so the error at the end of the ramp follows that of training with
-about one code of scatter on either line, which is the size of the
-allowance. Four sources of the training error were found. Deskew moves the
-pair by a whole UI towards the middle of the range with the I/Q step's code
-difference, and the step of a code changes along the line, which cost
-lanes 0 and 15 about 7 ps. The offset is held in 1/64 UI, about three
-codes, so the first bursts move each line up to 1.7 codes from where deskew
-left it. The I/Q step itself resolves a code on either line, and an offset
-taken as a share of the window in codes is not the same share in time,
-because the step of a code changes across the window. With offsets in
-1/256 UI (UI_FRACTION_BITS = 8, run build/work/logic/frac8, a copy of the
-tree on those tables) the misses fell from six lanes to three (0, 4 and
-15), but that value is not taken, because a unit test of the tracking twin
-holds offsets in 64ths.
+13.1 ps out.
+
+The error at the end of the ramp is the I/Q error that training leaves plus
+what tracking adds. With the training of commit b8526e5 the bench passed the
+other ten cases on the tables from the extracted pair (model/tables) and on
+the schematic ones (build/tables_schematic), and tracking_ramp missed the DR-7
+comparison on lane 8 by 0.14 ps on the first and on lanes 8 and 10 by 1.60 and
+2.09 ps on the second. Its lanes left training up to 6.96 ps (3.5 codes) from
+quadrature, because deskew moved lanes 0 and 15 a whole UI with the I/Q step's
+code difference while the step of a code changes along the line, and the first
+bursts then moved each line up to two codes to its offset in 1/64 UI. The
+training now differs in four ways:
+
+1. The I/Q step measures a pair again a UI nearer code 256 when its middle
+   lies more than half a UI away, so that deskew no longer moves it, and
+   deskew's own move takes a slack of 1/32 UI.
+2. Q - I is the mean of the marks' value and of the difference of the two
+   lines' window middles where the two agree within two codes, since each
+   resolves a code on either line with its own rounding.
+3. The offsets are held in 1/256 UI and rounded up, so that tracking's first
+   centre is the deskewed code; the twin's unit test of the centre now holds
+   256ths.
+4. The offsets are taken between the means of four of tracking's own searches
+   of each edge. A search of four words a point finds an edge up to a code
+   higher than tracking's, and one of tracking's searches finds it a code
+   either way.
+
+With these the bench (``python -m wadiq.logic_bench``, 58.8 and 54.7 CPU s)
+passed all eleven cases on the extracted tables, with 0.47 ps left on the
+closest lane, and on the schematic tables missed the DR-7 comparison on lanes
+1 and 3 by 1.33 and 0.42 ps. Lanes leave training within 2.23 ps (1.2 codes)
+of quadrature on both table sets; the I/Q step's rounding of a code on either
+line is what remains. What tracking adds is now the larger part. At the end of
+the ramp a line's code sits up to a code from where its offset would put it,
+since its edges are found one word a point and its centre is a whole code, and
+a share of a window in codes is not the same share in time where a window
+reaches the first 64 codes, whose step changes fastest (up to 1.7 ps, on lanes
+1, 4 and 15). Together they reach about two codes of I/Q error, the size of
+the allowance, so the comparison holds with margin only once tracking's own
+scatter is smaller. The case run alone with the model's seeds 2 to 4 missed on
+none to three lanes a run, by up to 1.4 ps, where the training of b8526e5
+missed on up to four lanes by up to 5.5 ps. Searches of two words a point in
+tracking did not change this.
 
 9.3 Other checks
 ----------------

@@ -74,7 +74,7 @@ class Lane:
     """Codes of one lane and the edges its tracking keeps. Each line keeps
     the two left window edges around its code (lowest clean codes, low and
     high), so its UI in codes is high - low, and its centre's offset above
-    the low edge in 1/64 UI."""
+    the low edge in 1/256 UI."""
     i_code: int
     q_code: int
     low_i: int = 0
@@ -123,7 +123,7 @@ def window_middle(phase, opening):
 
 
 def centre_code(low, high, offset):
-    """low + floor(offset x (high - low) / 64), as shift-and-add truncates."""
+    """low + floor(offset x (high - low) / 256), as shift-and-add truncates."""
     return low + (offset * (high - low)) // FRACTION
 
 
@@ -310,7 +310,8 @@ class Twin:
     def start(self, vdd, temp):
         """Deskew at (vdd, temp): the centred codes, each line's two left
         window edges around its code and its offset above the lower one,
-        rounded to the nearest 1/64 UI."""
+        rounded up to the next 1/256 UI as the logic does, so that its
+        centre code is the deskewed code."""
         lane = Lane(self.codes.i_code, self.codes.q_code)
         lane.edge_sel = self.rule_edge_sel(lane, vdd, temp)
         if not self.combined_open(lane, vdd, temp):
@@ -322,7 +323,7 @@ class Twin:
             if low is None or high is None or not low <= code < high:
                 lane.failed = 0
                 return lane
-            offset = (FRACTION * (code - low) + (high - low) // 2) // (high - low)
+            offset = -(-FRACTION * (code - low) // (high - low))
             lane.set_line(line, code, low, high, offset)
         return lane
 

@@ -55,6 +55,7 @@ DESKEW_STEP        = 4       # coarse step of a line's own edge search at deskew
 DESKEW_REACH       = 16      # its steps
 WINDOW_STEPS       = 32      # its steps from a quarter UI inside to a window edge
 DUTY_BELOW         = 12
+DESKEW_SEARCHES    = 4       # tracking searches of each edge that deskew averages
 
 
 def condition(text):
@@ -610,27 +611,38 @@ def deskew_edges(p, line, mask, edge0, edge1, q_line, saved):
 
 
 def offset_body(p):
-    """T = floor((2^F B + floor(A / 2)) / A) for 0 <= B < A: F + 1 quotient
-    bits of B / A by restoring division, rounded to F."""
+    """T = ceil(2^F B / A) for 0 <= B < A < 2048: F quotient bits of B / A
+    by restoring division, and one more where a remainder is left, so that
+    T A / 2^F lies from B to A / 2^F above it. Each step compares B with
+    A - B (J) rather than doubling B first, which would overflow a field
+    for A above 1023."""
     p.label("offset")
     p.set("T", 0)
-    p.loop(1, FRACTION_BITS + 1)
+    p.loop(1, FRACTION_BITS)
     p.label("offset_bit")
-    p.alu("ADD", "B", "B", "B")
+    p.alu("SUB", "J", "A", "B")
     p.alu("ADD", "T", "T", "T")
-    p.alu("GE", "", "B", "A")
-    p.alu("SUB", "B", "B", "A", when="P")
+    p.alu("GE", "", "B", "J")
+    p.alu("SUB", "B", "B", "J", when="P")
     p.alu("ADD", "T", "T", imm=1, when="P")
+    p.alu("ADD", "B", "B", "B", when="!P")
     p.jump("offset_bit", "LOOP", counter=1)
-    p.alu("AVG", "T", "T", imm=1)
+    p.alu("LT", "", "ZERO", "B")
+    p.alu("ADD", "T", "T", imm=1, when="P")
     p.ret()
 
 
 def deskew_offset_body(p):
-    """The call's line's offset from its lower edge in 1/2^F UI, rounded."""
+    """The call's line's offset in 1/2^F UI from the mean of its lower edges
+    (J holds their sum) towards the mean of its upper ones (A), rounded up:
+    the centre that tracking then takes between those means is the line's
+    code, up to 2^F codes per UI."""
     p.label("deskew_offset")
-    p.alu("SUB", "B", "LINE", "EDGE0")
-    p.alu("SUB", "A", "EDGE1", "EDGE0")
+    p.copy("B", "LINE")
+    for _ in range(DESKEW_SEARCHES.bit_length() - 1):
+        p.alu("ADD", "B", "B", "B")
+    p.alu("SUB", "B", "B", "J")
+    p.alu("SUB", "A", "A", "J")
     p.alu("LT", "", "B", imm=0)
     p.fail(when="P")
     p.alu("GE", "", "B", "A")
@@ -776,7 +788,10 @@ def program():
     p.set("WQ", 0)
 
     # rounds at marks 0 1 2 3 0: find sampler 0's bit and centre I on it,
-    # then centre Q on the next bit one round later (WQ counts the stages)
+    # then centre Q on the next bit one round later (WQ counts the stages,
+    # J the passes)
+    p.set("J", 0)
+    p.label("iq_pass")
     p.port("MPOS", 0)
     p.loop(2, 5)
     p.label("iq_round")
@@ -849,8 +864,34 @@ def program():
 
     p.port("MNEXT")
     p.jump("iq_round", "LOOP", counter=2)
+
+    # A pair whose middle lies more than half a UI from code 256 is measured
+    # once more a UI nearer. Deskew would otherwise move it there with the
+    # code difference found here, though a code's step changes by several
+    # percent over a UI of codes.
+    p.alu("GE", "", "WQ", imm=3)
+    p.flag("G", "P")
+    p.alu("LT", "", "J", imm=1, when="G")
+    p.flag("G", "P", when="G")
+    p.flag("H", 0)
+    p.alu("AVG", "A", "I", "Q", when="G")
+    p.set("B", 256)
+    p.alu("SUB", "B", "B", "CPU", shift=1)
+    p.alu("LT", "", "A", "B", when="G")
+    p.alu("ADD", "T", "T", "CPU", when="G & P")
+    p.flag("H", 1, when="G & P")
+    p.set("B", 256)
+    p.alu("ADD", "B", "B", "CPU", shift=1)
+    p.alu("GE", "", "A", "B", when="G")
+    p.alu("SUB", "T", "T", "CPU", when="G & P")
+    p.flag("H", 1, when="G & P")
+    p.set("WQ", 0, when="G & H")
+    p.set("J", 1, when="G & H")
+    p.jump("iq_pass", "ANY", when="G & H")
+
     p.alu("LT", "", "WQ", imm=3)
     p.fail(when="P")
+    p.set("J", 0)
     p.jump("all_failed", "NOACT")
 
     # =========================================================================
@@ -888,6 +929,24 @@ def program():
             p.fail(when="G & !H")
             p.copy(store, "B", when="G & H")
 
+    # The middles of the two lines' own windows give Q - I a second time,
+    # from edges at other codes than the marks' flips and so with another
+    # rounding. Where the two agree within two codes their mean is kept:
+    # A is twice the difference of the windows' middles less twice S, and
+    # S moves by a quarter of it, rounded.
+    p.flag("G", 1)
+    p.alu("ADD", "A", "EQ0", "EQ1")
+    p.alu("SUB", "A", "A", "WI")
+    p.alu("SUB", "A", "A", "WQ")
+    p.alu("SUB", "A", "A", "S")
+    p.alu("SUB", "A", "A", "S")
+    p.alu("LT", "", "A", imm=-4)
+    p.flag("G", 0, when="P")
+    p.alu("GE", "", "A", imm=5)
+    p.flag("G", 0, when="P")
+    p.alu("ADD", "A", "A", imm=2)
+    p.alu("ADD", "S", "S", "A", shift=2, when="G")
+
     # window of all four samplers in I codes, where both lines' windows overlap
     p.alu("SUB", "EQ0", "EQ0", "S")
     p.alu("SUB", "EQ1", "EQ1", "S")
@@ -898,7 +957,9 @@ def program():
     p.alu("LT", "", "WI", "WQ")
     p.fail(when="!P")
 
-    # centre, then whole UIs towards the middle of the range
+    # Centre, then whole UIs towards the middle of the range. The I/Q step
+    # left the pair's middle within half a UI of code 256; a 32nd of a UI
+    # more keeps the centring's few codes from moving it a UI.
     p.flag("G", 1)
     p.alu("AVG", "T", "WI", "WQ")
     p.alu("SUB", "WI", "WQ", "WI")
@@ -907,11 +968,13 @@ def program():
     p.alu("ADD", "A", "T", "S", shift=1)
     p.set("B", 256)
     p.alu("SUB", "B", "B", "CPU", shift=1)
+    p.alu("SUB", "B", "B", "CPU", shift=5)
     p.alu("LT", "", "A", "B")
     p.alu("ADD", "T", "T", "CPU", when="P")
     p.alu("ADD", "A", "T", "S", shift=1)
     p.set("B", 256)
     p.alu("ADD", "B", "B", "CPU", shift=1)
+    p.alu("ADD", "B", "B", "CPU", shift=5)
     p.alu("GE", "", "A", "B")
     p.alu("SUB", "T", "T", "CPU", when="P")
     p.jump("deskew_middle", "LOOP", counter=2)
@@ -979,8 +1042,31 @@ def program():
     p.copy("WQ", "Q")
     deskew_edges(p, "I", 0x5, "S", "U", False, "T")
     deskew_edges(p, "Q", 0xA, "EQ0", "EQ1", True, "WQ")
-    for line, q_line in (("I", False), ("Q", True)):
-        p.parameters(line, "ERR", 0, q_line=q_line)
+
+    # The edges again by tracking's own searches of one word a point, each
+    # summed over DESKEW_SEARCHES searches, and the offsets taken between
+    # the means. Four words a point find an edge up to a code higher where a
+    # sampler errs on a few of its bits, and one search finds it a code
+    # either way, so offsets taken from either would move a line in the
+    # first bursts.
+    for line, mask, q_line, saved in (("I", 0x5, False, "T"), ("Q", 0xA, True, "WQ")):
+        name = "q" if q_line else "i"
+        p.parameters(line, "ERR", mask, words=1, steps=TRACK_SEARCH_CODES, step=4, up=False, q_line=q_line)
+        p.flag("G", 1)
+        p.set("J", 0)
+        p.set("A", 0)
+        p.loop(2, DESKEW_SEARCHES)
+        p.label(f"deskew_mean_{name}")
+        p.copy("LINE", "EDGE0")
+        p.call(f"edge_{name}0")
+        p.fail(when="V")
+        p.alu("ADD", "J", "J", "EDGE0")
+        p.copy("LINE", "EDGE1")
+        p.call(f"edge_{name}1")
+        p.fail(when="V")
+        p.alu("ADD", "A", "A", "EDGE1")
+        p.jump(f"deskew_mean_{name}", "LOOP", counter=2)
+        p.copy("LINE", saved)
         p.call("deskew_offset")
     p.set("J", 0)
     p.jump("all_failed", "NOACT")

@@ -25,13 +25,13 @@ package wadiq_microcode_pkg;
           5'd6 : word = 51'h040017c100000;  //   6 REF = ZERO ADD 0
           5'd7 : word = 51'h0800100000001;  //   7 F = 1
           5'd8 : word = 51'h490417c768080;  //   8 parameters REF ONES 0x0 step 8 up
-          5'd9 : word = 51'h4400000001c30;  //   9 call find
+          5'd9 : word = 51'h4400000002040;  //   9 call find
           5'd10: word = 51'h04403fc100400;  //  10 B = ZERO ADD 64 if !H
           5'd11: word = 51'h040049c103ff0;  //  11 S = B ADD -1
           5'd12: word = 51'h040017c100000;  //  12 REF = ZERO ADD 0
           5'd13: word = 51'h0800100000000;  //  13 F = 0
           5'd14: word = 51'h490417c76c080;  //  14 parameters REF ZEROS 0x0 step 8 up
-          5'd15: word = 51'h4400000001c30;  //  15 call find
+          5'd15: word = 51'h4400000002040;  //  15 call find
           5'd16: word = 51'h0c40000000009;  //  16 FAIL 0 if !H
           5'd17: word = 51'h040031c100020;  //  17 A = B ADD 2
           5'd18: word = 51'h0400024c0c000;  //  18  = S LT A
@@ -40,14 +40,14 @@ package wadiq_microcode_pkg;
           5'd21: word = 51'h280007c000004;  //  21 port FORCE 0
           5'd22: word = 51'h2800008000000;  //  22 port SUM 0
           5'd23: word = 51'h280007c000001;  //  23 port MEAN 0
-          5'd24: word = 51'h2000000001c19;  //  24 jump NOACT all_failed
+          5'd24: word = 51'h2000000002029;  //  24 jump NOACT all_failed
           5'd25: word = 51'h1c00000000020;  //  25 step CPU
           5'd26: word = 51'h1400000000200;  //  26 request TOGGLE
           5'd27: word = 51'h1800000000040;  //  27 wait 4 words
           5'd28: word = 51'h0800180000001;  //  28 G = 1
           5'd29: word = 51'h040007c100000;  //  29 I = ZERO ADD 0
           5'd30: word = 51'h4a1407c920280;  //  30 parameters I SAMPLE 0x0 step 16 up
-          5'd31: word = 51'h4400000001c30;  //  31 call find
+          5'd31: word = 51'h4400000002040;  //  31 call find
           default: word = '0;
         endcase
       end
@@ -57,7 +57,7 @@ package wadiq_microcode_pkg;
           5'd1 : word = 51'h040047ce00000;  //  33 T = ZERO ADD B
           5'd2 : word = 51'h0400020100200;  //  34 I = T ADD 32
           5'd3 : word = 51'h4a1407c920280;  //  35 parameters I SAMPLE 0x0 step 16 up
-          5'd4 : word = 51'h4400000001c30;  //  36 call find
+          5'd4 : word = 51'h4400000002040;  //  36 call find
           5'd5 : word = 51'h0c40000000009;  //  37 FAIL 0 if !H
           5'd6 : word = 51'h040019d004000;  //  38 CPU = B SUB T
           5'd7 : word = 51'h040000c10c400;  //  39  = CPU LT 64
@@ -65,18 +65,18 @@ package wadiq_microcode_pkg;
           5'd9 : word = 51'h040000c111900;  //  41  = CPU GE 400
           5'd10: word = 51'h0c21000000009;  //  42 FAIL 0 if P
           5'd11: word = 51'h040027d000000;  //  43 WI = ZERO ADD T
-          5'd12: word = 51'h2000000001c19;  //  44 jump NOACT all_failed
+          5'd12: word = 51'h2000000002029;  //  44 jump NOACT all_failed
           5'd13: word = 51'h1c00000000030;  //  45 step DUTY
           5'd14: word = 51'h280007c000002;  //  46 port DINIT 0
           5'd15: word = 51'h0800180000001;  //  47 G = 1
           5'd16: word = 51'h0400010644000;  //  48 I = WI SUB CPU >> 2
           5'd17: word = 51'h491407c720100;  //  49 parameters I SAMPLE 0x0 step 8 up
-          5'd18: word = 51'h4400000001c30;  //  50 call find
+          5'd18: word = 51'h4400000002040;  //  50 call find
           5'd19: word = 51'h0800180000004;  //  51 G = H
           5'd20: word = 51'h040047ce00000;  //  52 T = ZERO ADD B
           5'd21: word = 51'h0508020644000;  //  53 I = T SUB CPU >> 2 if G
           5'd22: word = 51'h491407c720102;  //  54 parameters I SAMPLE 0x2 step 8 up
-          5'd23: word = 51'h4400000001c30;  //  55 call find
+          5'd23: word = 51'h4400000002040;  //  55 call find
           5'd24: word = 51'h0908180000004;  //  56 G = H if G
           5'd25: word = 51'h04004fce00000;  //  57 S = ZERO ADD B
           // duty_i
@@ -91,12 +91,12 @@ package wadiq_microcode_pkg;
       end
       5'd2: begin
         case (address[4:0])
-          5'd0 : word = 51'h4400000001c30;  //  64 call find
+          5'd0 : word = 51'h4400000002040;  //  64 call find
           5'd1 : word = 51'h0908180000004;  //  65 G = H if G
           5'd2 : word = 51'h050847ce00000;  //  66 T = ZERO ADD B if G
           5'd3 : word = 51'h0508024103f40;  //  67 I = S ADD -12 if G
           5'd4 : word = 51'h485407c2200c2;  //  68 parameters I SAMPLE 0x2 step 2 up
-          5'd5 : word = 51'h4400000001c30;  //  69 call find
+          5'd5 : word = 51'h4400000002040;  //  69 call find
           5'd6 : word = 51'h0908180000004;  //  70 G = H if G
           5'd7 : word = 51'h05084fce00000;  //  71 S = ZERO ADD B if G
           5'd8 : word = 51'h20000000003a0;  //  72 jump ALWAYS duty_i
@@ -106,12 +106,12 @@ package wadiq_microcode_pkg;
           5'd11: word = 51'h0800180000001;  //  75 G = 1
           5'd12: word = 51'h0400090644000;  //  76 Q = WI SUB CPU >> 2
           5'd13: word = 51'h49140fc720101;  //  77 parameters Q SAMPLE 0x1 step 8 up
-          5'd14: word = 51'h4400000001c30;  //  78 call find
+          5'd14: word = 51'h4400000002040;  //  78 call find
           5'd15: word = 51'h0800180000004;  //  79 G = H
           5'd16: word = 51'h040047ce00000;  //  80 T = ZERO ADD B
           5'd17: word = 51'h05080a0644000;  //  81 Q = T SUB CPU >> 2 if G
           5'd18: word = 51'h49140fc720103;  //  82 parameters Q SAMPLE 0x3 step 8 up
-          5'd19: word = 51'h4400000001c30;  //  83 call find
+          5'd19: word = 51'h4400000002040;  //  83 call find
           5'd20: word = 51'h0908180000004;  //  84 G = H if G
           5'd21: word = 51'h04004fce00000;  //  85 S = ZERO ADD B
           // duty_q
@@ -121,7 +121,7 @@ package wadiq_microcode_pkg;
           5'd25: word = 51'h2000000000655;  //  89 jump DONE duty_q_done
           5'd26: word = 51'h05080a0103f40;  //  90 Q = T ADD -12 if G
           5'd27: word = 51'h48540fc2200c1;  //  91 parameters Q SAMPLE 0x1 step 2 up
-          5'd28: word = 51'h4400000001c30;  //  92 call find
+          5'd28: word = 51'h4400000002040;  //  92 call find
           5'd29: word = 51'h0908180000004;  //  93 G = H if G
           5'd30: word = 51'h050847ce00000;  //  94 T = ZERO ADD B if G
           5'd31: word = 51'h05080a4103f40;  //  95 Q = S ADD -12 if G
@@ -131,7 +131,7 @@ package wadiq_microcode_pkg;
       5'd3: begin
         case (address[4:0])
           5'd0 : word = 51'h48540fc2200c3;  //  96 parameters Q SAMPLE 0x3 step 2 up
-          5'd1 : word = 51'h4400000001c30;  //  97 call find
+          5'd1 : word = 51'h4400000002040;  //  97 call find
           5'd2 : word = 51'h0908180000004;  //  98 G = H if G
           5'd3 : word = 51'h05084fce00000;  //  99 S = ZERO ADD B if G
           5'd4 : word = 51'h2000000000560;  // 100 jump ALWAYS duty_q
@@ -140,809 +140,894 @@ package wadiq_microcode_pkg;
           5'd6 : word = 51'h1c00000000040;  // 102 step IQ
           5'd7 : word = 51'h0800180000001;  // 103 G = 1
           5'd8 : word = 51'h040047c100005;  // 104 T = ZERO ADD trim
-          5'd9 : word = 51'h040037c600000;  // 105 A = ZERO ADD CPU
-          5'd10: word = 51'h4400000002420;  // 106 call fraction
-          5'd11: word = 51'h040057ce00000;  // 107 U = ZERO ADD B
-          5'd12: word = 51'h0400410620000;  // 108 T = WI ADD CPU >> 1
-          5'd13: word = 51'h04004fc101000;  // 109 S = ZERO ADD 256
-          5'd14: word = 51'h04004a4624000;  // 110 S = S SUB CPU >> 1
-          5'd15: word = 51'h040002120c000;  // 111  = T LT S
-          5'd16: word = 51'h0421420600000;  // 112 T = T ADD CPU if P
-          5'd17: word = 51'h04004fc101000;  // 113 S = ZERO ADD 256
-          5'd18: word = 51'h04004a4624000;  // 114 S = S SUB CPU >> 1
-          5'd19: word = 51'h040002120c000;  // 115  = T LT S
-          5'd20: word = 51'h0421420600000;  // 116 T = T ADD CPU if P
-          5'd21: word = 51'h04004fc101010;  // 117 S = ZERO ADD 257
-          5'd22: word = 51'h04004a4620000;  // 118 S = S ADD CPU >> 1
-          5'd23: word = 51'h0400021210000;  // 119  = T GE S
-          5'd24: word = 51'h0421420604000;  // 120 T = T SUB CPU if P
-          5'd25: word = 51'h04004fc101010;  // 121 S = ZERO ADD 257
-          5'd26: word = 51'h04004a4620000;  // 122 S = S ADD CPU >> 1
-          5'd27: word = 51'h0400021210000;  // 123  = T GE S
-          5'd28: word = 51'h0421420604000;  // 124 T = T SUB CPU if P
-          5'd29: word = 51'h040027d400000;  // 125 WI = ZERO ADD U
-          5'd30: word = 51'h04002fc100000;  // 126 WQ = ZERO ADD 0
-          5'd31: word = 51'h280007c000005;  // 127 port MPOS 0
+          5'd9 : word = 51'h0400421000000;  // 105 T = T ADD T
+          5'd10: word = 51'h0400421000000;  // 106 T = T ADD T
+          5'd11: word = 51'h040037c600000;  // 107 A = ZERO ADD CPU
+          5'd12: word = 51'h4400000002830;  // 108 call fraction
+          5'd13: word = 51'h040057ce00000;  // 109 U = ZERO ADD B
+          5'd14: word = 51'h0400410620000;  // 110 T = WI ADD CPU >> 1
+          5'd15: word = 51'h04004fc101000;  // 111 S = ZERO ADD 256
+          5'd16: word = 51'h04004a4624000;  // 112 S = S SUB CPU >> 1
+          5'd17: word = 51'h040002120c000;  // 113  = T LT S
+          5'd18: word = 51'h0421420600000;  // 114 T = T ADD CPU if P
+          5'd19: word = 51'h04004fc101000;  // 115 S = ZERO ADD 256
+          5'd20: word = 51'h04004a4624000;  // 116 S = S SUB CPU >> 1
+          5'd21: word = 51'h040002120c000;  // 117  = T LT S
+          5'd22: word = 51'h0421420600000;  // 118 T = T ADD CPU if P
+          5'd23: word = 51'h04004fc101010;  // 119 S = ZERO ADD 257
+          5'd24: word = 51'h04004a4620000;  // 120 S = S ADD CPU >> 1
+          5'd25: word = 51'h0400021210000;  // 121  = T GE S
+          5'd26: word = 51'h0421420604000;  // 122 T = T SUB CPU if P
+          5'd27: word = 51'h04004fc101010;  // 123 S = ZERO ADD 257
+          5'd28: word = 51'h04004a4620000;  // 124 S = S ADD CPU >> 1
+          5'd29: word = 51'h0400021210000;  // 125  = T GE S
+          5'd30: word = 51'h0421420604000;  // 126 T = T SUB CPU if P
+          5'd31: word = 51'h040027d400000;  // 127 WI = ZERO ADD U
           default: word = '0;
         endcase
       end
       5'd4: begin
         case (address[4:0])
-          5'd0 : word = 51'h2400100000050;  // 128 loop2 = 5
+          5'd0 : word = 51'h04002fc100000;  // 128 WQ = ZERO ADD 0
+          5'd1 : word = 51'h04006fc100000;  // 129 J = ZERO ADD 0
+          // iq_pass
+          5'd2 : word = 51'h280007c000005;  // 130 port MPOS 0
+          5'd3 : word = 51'h2400100000050;  // 131 loop2 = 5
           // iq_round
-          5'd1 : word = 51'h1400000100300;  // 129 request MARK
-          5'd2 : word = 51'h1800000000040;  // 130 wait 4 words
-          5'd3 : word = 51'h040001410c010;  // 131  = WQ LT 1
-          5'd4 : word = 51'h0800180000002;  // 132 G = P
-          5'd5 : word = 51'h050807d000000;  // 133 I = ZERO ADD T if G
-          5'd6 : word = 51'h1000000120000;  // 134 measure SAMPLE 0x0 over 2 words
-          5'd7 : word = 51'h0908180000002;  // 135 G = P if G
-          5'd8 : word = 51'h05082fc100010;  // 136 WQ = ZERO ADD 1 if G
-          5'd9 : word = 51'h0d08000000007;  // 137 PSET 0 if G
-          5'd10: word = 51'h0400014110010;  // 138  = WQ GE 1
-          5'd11: word = 51'h0800180000002;  // 139 G = P
-          5'd12: word = 51'h040001410c020;  // 140  = WQ LT 2
-          5'd13: word = 51'h0908180000002;  // 141 G = P if G
-          5'd14: word = 51'h0508020624000;  // 142 I = T SUB CPU >> 1 if G
-          5'd15: word = 51'h0508000103e80;  // 143 I = I ADD -24 if G
-          5'd16: word = 51'h0908100000000;  // 144 F = 0 if G
-          5'd17: word = 51'h490407c720080;  // 145 parameters I SAMPLE 0x0 step 8 up
-          5'd18: word = 51'h4400000001c30;  // 146 call find
-          5'd19: word = 51'h0d48000000009;  // 147 FAIL 0 if G & !H
-          5'd20: word = 51'h05084fce00000;  // 148 S = ZERO ADD B if G
-          5'd21: word = 51'h0508024600000;  // 149 I = S ADD CPU if G
-          5'd22: word = 51'h0508000103e00;  // 150 I = I ADD -32 if G
-          5'd23: word = 51'h0908100000001;  // 151 F = 1 if G
-          5'd24: word = 51'h490407c7200c0;  // 152 parameters I SAMPLE 0x0 step 8 up
-          5'd25: word = 51'h4400000001c30;  // 153 call find
-          5'd26: word = 51'h0d48000000009;  // 154 FAIL 0 if G & !H
-          5'd27: word = 51'h050839c103ff0;  // 155 B = B ADD -1 if G
-          5'd28: word = 51'h0508024e08000;  // 156 I = S AVG B if G
-          5'd29: word = 51'h05082fc100020;  // 157 WQ = ZERO ADD 2 if G
-          5'd30: word = 51'h0c00000000018;  // 158 GPSEL 1
-          5'd31: word = 51'h040001410c020;  // 159  = WQ LT 2
+          5'd4 : word = 51'h1400000100300;  // 132 request MARK
+          5'd5 : word = 51'h1800000000040;  // 133 wait 4 words
+          5'd6 : word = 51'h040001410c010;  // 134  = WQ LT 1
+          5'd7 : word = 51'h0800180000002;  // 135 G = P
+          5'd8 : word = 51'h050807d000000;  // 136 I = ZERO ADD T if G
+          5'd9 : word = 51'h1000000120000;  // 137 measure SAMPLE 0x0 over 2 words
+          5'd10: word = 51'h0908180000002;  // 138 G = P if G
+          5'd11: word = 51'h05082fc100010;  // 139 WQ = ZERO ADD 1 if G
+          5'd12: word = 51'h0d08000000007;  // 140 PSET 0 if G
+          5'd13: word = 51'h0400014110010;  // 141  = WQ GE 1
+          5'd14: word = 51'h0800180000002;  // 142 G = P
+          5'd15: word = 51'h040001410c020;  // 143  = WQ LT 2
+          5'd16: word = 51'h0908180000002;  // 144 G = P if G
+          5'd17: word = 51'h0508020624000;  // 145 I = T SUB CPU >> 1 if G
+          5'd18: word = 51'h0508000103e80;  // 146 I = I ADD -24 if G
+          5'd19: word = 51'h0908100000000;  // 147 F = 0 if G
+          5'd20: word = 51'h490407c720080;  // 148 parameters I SAMPLE 0x0 step 8 up
+          5'd21: word = 51'h4400000002040;  // 149 call find
+          5'd22: word = 51'h0d48000000009;  // 150 FAIL 0 if G & !H
+          5'd23: word = 51'h05084fce00000;  // 151 S = ZERO ADD B if G
+          5'd24: word = 51'h0508024600000;  // 152 I = S ADD CPU if G
+          5'd25: word = 51'h0508000103e00;  // 153 I = I ADD -32 if G
+          5'd26: word = 51'h0908100000001;  // 154 F = 1 if G
+          5'd27: word = 51'h490407c7200c0;  // 155 parameters I SAMPLE 0x0 step 8 up
+          5'd28: word = 51'h4400000002040;  // 156 call find
+          5'd29: word = 51'h0d48000000009;  // 157 FAIL 0 if G & !H
+          5'd30: word = 51'h050839c103ff0;  // 158 B = B ADD -1 if G
+          5'd31: word = 51'h0508024e08000;  // 159 I = S AVG B if G
           default: word = '0;
         endcase
       end
       5'd5: begin
         case (address[4:0])
-          5'd0 : word = 51'h0821180000000;  // 160 G = 0 if P
-          5'd1 : word = 51'h0400014110030;  // 161  = WQ GE 3
-          5'd2 : word = 51'h0821180000000;  // 162 G = 0 if P
-          5'd3 : word = 51'h0508080624000;  // 163 Q = I SUB CPU >> 1 if G
-          5'd4 : word = 51'h0508084804000;  // 164 Q = Q SUB WI if G
-          5'd5 : word = 51'h0508084103f80;  // 165 Q = Q ADD -8 if G
-          5'd6 : word = 51'h0908100000000;  // 166 F = 0 if G
-          5'd7 : word = 51'h49040fc720181;  // 167 parameters Q SAMPLE 0x1 step 8 up
-          5'd8 : word = 51'h4400000001c30;  // 168 call find
-          5'd9 : word = 51'h0d48000000009;  // 169 FAIL 0 if G & !H
-          5'd10: word = 51'h050831c004000;  // 170 A = B SUB I if G
-          5'd11: word = 51'h0508318620000;  // 171 A = A ADD CPU >> 1 if G
-          5'd12: word = 51'h0508318800000;  // 172 A = A ADD WI if G
-          5'd13: word = 51'h0508318100080;  // 173 A = A ADD 8 if G
-          5'd14: word = 51'h050801810c010;  // 174  = A LT 1 if G
-          5'd15: word = 51'h0d29000000009;  // 175 FAIL 0 if G & P
-          5'd16: word = 51'h05084fce00000;  // 176 S = ZERO ADD B if G
-          5'd17: word = 51'h05080a4600000;  // 177 Q = S ADD CPU if G
-          5'd18: word = 51'h0508084103e00;  // 178 Q = Q ADD -32 if G
-          5'd19: word = 51'h0908100000001;  // 179 F = 1 if G
-          5'd20: word = 51'h49040fc7200c1;  // 180 parameters Q SAMPLE 0x1 step 8 up
-          5'd21: word = 51'h4400000001c30;  // 181 call find
-          5'd22: word = 51'h0d48000000009;  // 182 FAIL 0 if G & !H
-          5'd23: word = 51'h050839c103ff0;  // 183 B = B ADD -1 if G
-          5'd24: word = 51'h05080a4e08000;  // 184 Q = S AVG B if G
-          5'd25: word = 51'h0508304004000;  // 185 A = Q SUB I if G
-          5'd26: word = 51'h0508010c0c000;  // 186  = WI LT A if G
-          5'd27: word = 51'h0d29000000009;  // 187 FAIL 0 if G & P
-          5'd28: word = 51'h050837cc04000;  // 188 A = ZERO SUB A if G
+          5'd0 : word = 51'h05082fc100020;  // 160 WQ = ZERO ADD 2 if G
+          5'd1 : word = 51'h0c00000000018;  // 161 GPSEL 1
+          5'd2 : word = 51'h040001410c020;  // 162  = WQ LT 2
+          5'd3 : word = 51'h0821180000000;  // 163 G = 0 if P
+          5'd4 : word = 51'h0400014110030;  // 164  = WQ GE 3
+          5'd5 : word = 51'h0821180000000;  // 165 G = 0 if P
+          5'd6 : word = 51'h0508080624000;  // 166 Q = I SUB CPU >> 1 if G
+          5'd7 : word = 51'h0508084804000;  // 167 Q = Q SUB WI if G
+          5'd8 : word = 51'h0508084103f80;  // 168 Q = Q ADD -8 if G
+          5'd9 : word = 51'h0908100000000;  // 169 F = 0 if G
+          5'd10: word = 51'h49040fc720181;  // 170 parameters Q SAMPLE 0x1 step 8 up
+          5'd11: word = 51'h4400000002040;  // 171 call find
+          5'd12: word = 51'h0d48000000009;  // 172 FAIL 0 if G & !H
+          5'd13: word = 51'h050831c004000;  // 173 A = B SUB I if G
+          5'd14: word = 51'h0508318620000;  // 174 A = A ADD CPU >> 1 if G
+          5'd15: word = 51'h0508318800000;  // 175 A = A ADD WI if G
+          5'd16: word = 51'h0508318100080;  // 176 A = A ADD 8 if G
+          5'd17: word = 51'h050801810c010;  // 177  = A LT 1 if G
+          5'd18: word = 51'h0d29000000009;  // 178 FAIL 0 if G & P
+          5'd19: word = 51'h05084fce00000;  // 179 S = ZERO ADD B if G
+          5'd20: word = 51'h05080a4600000;  // 180 Q = S ADD CPU if G
+          5'd21: word = 51'h0508084103e00;  // 181 Q = Q ADD -32 if G
+          5'd22: word = 51'h0908100000001;  // 182 F = 1 if G
+          5'd23: word = 51'h49040fc7200c1;  // 183 parameters Q SAMPLE 0x1 step 8 up
+          5'd24: word = 51'h4400000002040;  // 184 call find
+          5'd25: word = 51'h0d48000000009;  // 185 FAIL 0 if G & !H
+          5'd26: word = 51'h050839c103ff0;  // 186 B = B ADD -1 if G
+          5'd27: word = 51'h05080a4e08000;  // 187 Q = S AVG B if G
+          5'd28: word = 51'h0508304004000;  // 188 A = Q SUB I if G
           5'd29: word = 51'h0508010c0c000;  // 189  = WI LT A if G
           5'd30: word = 51'h0d29000000009;  // 190 FAIL 0 if G & P
-          5'd31: word = 51'h05082fc100030;  // 191 WQ = ZERO ADD 3 if G
+          5'd31: word = 51'h050837cc04000;  // 191 A = ZERO SUB A if G
           default: word = '0;
         endcase
       end
       5'd6: begin
         case (address[4:0])
-          5'd0 : word = 51'h280007c000006;  // 192 port MNEXT 0
-          5'd1 : word = 51'h2000100000813;  // 193 jump LOOP iq_round
-          5'd2 : word = 51'h040001410c030;  // 194  = WQ LT 3
-          5'd3 : word = 51'h0c21000000009;  // 195 FAIL 0 if P
-          5'd4 : word = 51'h2000000001c19;  // 196 jump NOACT all_failed
-          5'd5 : word = 51'h1c00000000050;  // 197 step DESKEW
-          5'd6 : word = 51'h1400000000400;  // 198 request PRBS
-          5'd7 : word = 51'h1800000000040;  // 199 wait 4 words
-          5'd8 : word = 51'h0400484004000;  // 200 S = Q SUB I
-          5'd9 : word = 51'h040047c000000;  // 201 T = ZERO ADD I
-          5'd10: word = 51'h0800180000001;  // 202 G = 1
-          5'd11: word = 51'h040007d000000;  // 203 I = ZERO ADD T
-          5'd12: word = 51'h04000a1200000;  // 204 Q = T ADD S
-          5'd13: word = 51'h0400000644000;  // 205 I = I SUB CPU >> 2
-          5'd14: word = 51'h1000000134005;  // 206 measure LOW 0x5 over 2 words
-          5'd15: word = 51'h0800100000002;  // 207 F = P
-          5'd16: word = 51'h0800180000003;  // 208 G = !P
-          5'd17: word = 51'h488007c434205;  // 209 parameters I LOW 0x5 step 4 down
-          5'd18: word = 51'h4400000001c30;  // 210 call find
-          5'd19: word = 51'h054827c000000;  // 211 WI = ZERO ADD I if G & !H
-          5'd20: word = 51'h054a21c100010;  // 212 WI = B ADD 1 if G & H
-          5'd21: word = 51'h0800180000005;  // 213 G = F
-          5'd22: word = 51'h488407c434205;  // 214 parameters I LOW 0x5 step 4 up
-          5'd23: word = 51'h4400000001c30;  // 215 call find
-          5'd24: word = 51'h0d48000000009;  // 216 FAIL 0 if G & !H
-          5'd25: word = 51'h054a27ce00000;  // 217 WI = ZERO ADD B if G & H
-          5'd26: word = 51'h0800180000001;  // 218 G = 1
-          5'd27: word = 51'h040007d000000;  // 219 I = ZERO ADD T
-          5'd28: word = 51'h04000a1200000;  // 220 Q = T ADD S
-          5'd29: word = 51'h0400000640000;  // 221 I = I ADD CPU >> 2
-          5'd30: word = 51'h1000000134005;  // 222 measure LOW 0x5 over 2 words
-          5'd31: word = 51'h0800100000002;  // 223 F = P
+          5'd0 : word = 51'h0508010c0c000;  // 192  = WI LT A if G
+          5'd1 : word = 51'h0d29000000009;  // 193 FAIL 0 if G & P
+          5'd2 : word = 51'h05082fc100030;  // 194 WQ = ZERO ADD 3 if G
+          5'd3 : word = 51'h280007c000006;  // 195 port MNEXT 0
+          5'd4 : word = 51'h2000100000843;  // 196 jump LOOP iq_round
+          5'd5 : word = 51'h0400014110030;  // 197  = WQ GE 3
+          5'd6 : word = 51'h0800180000002;  // 198 G = P
+          5'd7 : word = 51'h050803410c010;  // 199  = J LT 1 if G
+          5'd8 : word = 51'h0908180000002;  // 200 G = P if G
+          5'd9 : word = 51'h0800080000000;  // 201 H = 0
+          5'd10: word = 51'h0508300208000;  // 202 A = I AVG Q if G
+          5'd11: word = 51'h04003fc101000;  // 203 B = ZERO ADD 256
+          5'd12: word = 51'h040039c624000;  // 204 B = B SUB CPU >> 1
+          5'd13: word = 51'h0508018e0c000;  // 205  = A LT B if G
+          5'd14: word = 51'h0529420600000;  // 206 T = T ADD CPU if G & P
+          5'd15: word = 51'h0929080000001;  // 207 H = 1 if G & P
+          5'd16: word = 51'h04003fc101000;  // 208 B = ZERO ADD 256
+          5'd17: word = 51'h040039c620000;  // 209 B = B ADD CPU >> 1
+          5'd18: word = 51'h0508018e10000;  // 210  = A GE B if G
+          5'd19: word = 51'h0529420604000;  // 211 T = T SUB CPU if G & P
+          5'd20: word = 51'h0929080000001;  // 212 H = 1 if G & P
+          5'd21: word = 51'h054a2fc100000;  // 213 WQ = ZERO ADD 0 if G & H
+          5'd22: word = 51'h054a6fc100010;  // 214 J = ZERO ADD 1 if G & H
+          5'd23: word = 51'h214a00000082a;  // 215 jump ANY iq_pass
+          5'd24: word = 51'h040001410c030;  // 216  = WQ LT 3
+          5'd25: word = 51'h0c21000000009;  // 217 FAIL 0 if P
+          5'd26: word = 51'h04006fc100000;  // 218 J = ZERO ADD 0
+          5'd27: word = 51'h2000000002029;  // 219 jump NOACT all_failed
+          5'd28: word = 51'h1c00000000050;  // 220 step DESKEW
+          5'd29: word = 51'h1400000000400;  // 221 request PRBS
+          5'd30: word = 51'h1800000000040;  // 222 wait 4 words
+          5'd31: word = 51'h0400484004000;  // 223 S = Q SUB I
           default: word = '0;
         endcase
       end
       5'd7: begin
         case (address[4:0])
-          5'd0 : word = 51'h0800180000003;  // 224 G = !P
-          5'd1 : word = 51'h488407c434205;  // 225 parameters I LOW 0x5 step 4 up
-          5'd2 : word = 51'h4400000001c30;  // 226 call find
-          5'd3 : word = 51'h05482fc000000;  // 227 WQ = ZERO ADD I if G & !H
-          5'd4 : word = 51'h054a29c103ff0;  // 228 WQ = B ADD -1 if G & H
-          5'd5 : word = 51'h0800180000005;  // 229 G = F
-          5'd6 : word = 51'h488007c434205;  // 230 parameters I LOW 0x5 step 4 down
-          5'd7 : word = 51'h4400000001c30;  // 231 call find
-          5'd8 : word = 51'h0d48000000009;  // 232 FAIL 0 if G & !H
-          5'd9 : word = 51'h054a2fce00000;  // 233 WQ = ZERO ADD B if G & H
-          5'd10: word = 51'h0800180000001;  // 234 G = 1
-          5'd11: word = 51'h040007d000000;  // 235 I = ZERO ADD T
-          5'd12: word = 51'h04000a1200000;  // 236 Q = T ADD S
-          5'd13: word = 51'h0400084644000;  // 237 Q = Q SUB CPU >> 2
-          5'd14: word = 51'h100000013400a;  // 238 measure LOW 0xa over 2 words
-          5'd15: word = 51'h0800100000002;  // 239 F = P
-          5'd16: word = 51'h0800180000003;  // 240 G = !P
-          5'd17: word = 51'h48800fc43420a;  // 241 parameters Q LOW 0xa step 4 down
-          5'd18: word = 51'h4400000001c30;  // 242 call find
-          5'd19: word = 51'h05485fc200000;  // 243 EQ0 = ZERO ADD Q if G & !H
-          5'd20: word = 51'h054a59c100010;  // 244 EQ0 = B ADD 1 if G & H
-          5'd21: word = 51'h0800180000005;  // 245 G = F
-          5'd22: word = 51'h48840fc43420a;  // 246 parameters Q LOW 0xa step 4 up
-          5'd23: word = 51'h4400000001c30;  // 247 call find
-          5'd24: word = 51'h0d48000000009;  // 248 FAIL 0 if G & !H
-          5'd25: word = 51'h054a5fce00000;  // 249 EQ0 = ZERO ADD B if G & H
-          5'd26: word = 51'h0800180000001;  // 250 G = 1
-          5'd27: word = 51'h040007d000000;  // 251 I = ZERO ADD T
-          5'd28: word = 51'h04000a1200000;  // 252 Q = T ADD S
-          5'd29: word = 51'h0400084640000;  // 253 Q = Q ADD CPU >> 2
-          5'd30: word = 51'h100000013400a;  // 254 measure LOW 0xa over 2 words
-          5'd31: word = 51'h0800100000002;  // 255 F = P
+          5'd0 : word = 51'h040047c000000;  // 224 T = ZERO ADD I
+          5'd1 : word = 51'h0800180000001;  // 225 G = 1
+          5'd2 : word = 51'h040007d000000;  // 226 I = ZERO ADD T
+          5'd3 : word = 51'h04000a1200000;  // 227 Q = T ADD S
+          5'd4 : word = 51'h0400000644000;  // 228 I = I SUB CPU >> 2
+          5'd5 : word = 51'h1000000134005;  // 229 measure LOW 0x5 over 2 words
+          5'd6 : word = 51'h0800100000002;  // 230 F = P
+          5'd7 : word = 51'h0800180000003;  // 231 G = !P
+          5'd8 : word = 51'h488007c434205;  // 232 parameters I LOW 0x5 step 4 down
+          5'd9 : word = 51'h4400000002040;  // 233 call find
+          5'd10: word = 51'h054827c000000;  // 234 WI = ZERO ADD I if G & !H
+          5'd11: word = 51'h054a21c100010;  // 235 WI = B ADD 1 if G & H
+          5'd12: word = 51'h0800180000005;  // 236 G = F
+          5'd13: word = 51'h488407c434205;  // 237 parameters I LOW 0x5 step 4 up
+          5'd14: word = 51'h4400000002040;  // 238 call find
+          5'd15: word = 51'h0d48000000009;  // 239 FAIL 0 if G & !H
+          5'd16: word = 51'h054a27ce00000;  // 240 WI = ZERO ADD B if G & H
+          5'd17: word = 51'h0800180000001;  // 241 G = 1
+          5'd18: word = 51'h040007d000000;  // 242 I = ZERO ADD T
+          5'd19: word = 51'h04000a1200000;  // 243 Q = T ADD S
+          5'd20: word = 51'h0400000640000;  // 244 I = I ADD CPU >> 2
+          5'd21: word = 51'h1000000134005;  // 245 measure LOW 0x5 over 2 words
+          5'd22: word = 51'h0800100000002;  // 246 F = P
+          5'd23: word = 51'h0800180000003;  // 247 G = !P
+          5'd24: word = 51'h488407c434205;  // 248 parameters I LOW 0x5 step 4 up
+          5'd25: word = 51'h4400000002040;  // 249 call find
+          5'd26: word = 51'h05482fc000000;  // 250 WQ = ZERO ADD I if G & !H
+          5'd27: word = 51'h054a29c103ff0;  // 251 WQ = B ADD -1 if G & H
+          5'd28: word = 51'h0800180000005;  // 252 G = F
+          5'd29: word = 51'h488007c434205;  // 253 parameters I LOW 0x5 step 4 down
+          5'd30: word = 51'h4400000002040;  // 254 call find
+          5'd31: word = 51'h0d48000000009;  // 255 FAIL 0 if G & !H
           default: word = '0;
         endcase
       end
       5'd8: begin
         case (address[4:0])
-          5'd0 : word = 51'h0800180000003;  // 256 G = !P
-          5'd1 : word = 51'h48840fc43420a;  // 257 parameters Q LOW 0xa step 4 up
-          5'd2 : word = 51'h4400000001c30;  // 258 call find
-          5'd3 : word = 51'h054867c200000;  // 259 EQ1 = ZERO ADD Q if G & !H
-          5'd4 : word = 51'h054a61c103ff0;  // 260 EQ1 = B ADD -1 if G & H
-          5'd5 : word = 51'h0800180000005;  // 261 G = F
-          5'd6 : word = 51'h48800fc43420a;  // 262 parameters Q LOW 0xa step 4 down
-          5'd7 : word = 51'h4400000001c30;  // 263 call find
-          5'd8 : word = 51'h0d48000000009;  // 264 FAIL 0 if G & !H
-          5'd9 : word = 51'h054a67ce00000;  // 265 EQ1 = ZERO ADD B if G & H
-          5'd10: word = 51'h04005ad204000;  // 266 EQ0 = EQ0 SUB S
-          5'd11: word = 51'h0400631204000;  // 267 EQ1 = EQ1 SUB S
-          5'd12: word = 51'h040001160c000;  // 268  = WI LT EQ0
-          5'd13: word = 51'h042127d600000;  // 269 WI = ZERO ADD EQ0 if P
-          5'd14: word = 51'h0400030a0c000;  // 270  = EQ1 LT WQ
-          5'd15: word = 51'h04212fd800000;  // 271 WQ = ZERO ADD EQ1 if P
-          5'd16: word = 51'h0400010a0c000;  // 272  = WI LT WQ
-          5'd17: word = 51'h0c20000000009;  // 273 FAIL 0 if !P
-          5'd18: word = 51'h0800180000001;  // 274 G = 1
-          5'd19: word = 51'h0400410a08000;  // 275 T = WI AVG WQ
-          5'd20: word = 51'h0400214804000;  // 276 WI = WQ SUB WI
-          5'd21: word = 51'h2400100000020;  // 277 loop2 = 2
-          // deskew_middle
-          5'd22: word = 51'h0400321220000;  // 278 A = T ADD S >> 1
-          5'd23: word = 51'h04003fc101000;  // 279 B = ZERO ADD 256
-          5'd24: word = 51'h040039c624000;  // 280 B = B SUB CPU >> 1
-          5'd25: word = 51'h0400018e0c000;  // 281  = A LT B
-          5'd26: word = 51'h0421420600000;  // 282 T = T ADD CPU if P
-          5'd27: word = 51'h0400321220000;  // 283 A = T ADD S >> 1
-          5'd28: word = 51'h04003fc101000;  // 284 B = ZERO ADD 256
-          5'd29: word = 51'h040039c620000;  // 285 B = B ADD CPU >> 1
-          5'd30: word = 51'h0400018e10000;  // 286  = A GE B
-          5'd31: word = 51'h0421420604000;  // 287 T = T SUB CPU if P
+          5'd0 : word = 51'h054a2fce00000;  // 256 WQ = ZERO ADD B if G & H
+          5'd1 : word = 51'h0800180000001;  // 257 G = 1
+          5'd2 : word = 51'h040007d000000;  // 258 I = ZERO ADD T
+          5'd3 : word = 51'h04000a1200000;  // 259 Q = T ADD S
+          5'd4 : word = 51'h0400084644000;  // 260 Q = Q SUB CPU >> 2
+          5'd5 : word = 51'h100000013400a;  // 261 measure LOW 0xa over 2 words
+          5'd6 : word = 51'h0800100000002;  // 262 F = P
+          5'd7 : word = 51'h0800180000003;  // 263 G = !P
+          5'd8 : word = 51'h48800fc43420a;  // 264 parameters Q LOW 0xa step 4 down
+          5'd9 : word = 51'h4400000002040;  // 265 call find
+          5'd10: word = 51'h05485fc200000;  // 266 EQ0 = ZERO ADD Q if G & !H
+          5'd11: word = 51'h054a59c100010;  // 267 EQ0 = B ADD 1 if G & H
+          5'd12: word = 51'h0800180000005;  // 268 G = F
+          5'd13: word = 51'h48840fc43420a;  // 269 parameters Q LOW 0xa step 4 up
+          5'd14: word = 51'h4400000002040;  // 270 call find
+          5'd15: word = 51'h0d48000000009;  // 271 FAIL 0 if G & !H
+          5'd16: word = 51'h054a5fce00000;  // 272 EQ0 = ZERO ADD B if G & H
+          5'd17: word = 51'h0800180000001;  // 273 G = 1
+          5'd18: word = 51'h040007d000000;  // 274 I = ZERO ADD T
+          5'd19: word = 51'h04000a1200000;  // 275 Q = T ADD S
+          5'd20: word = 51'h0400084640000;  // 276 Q = Q ADD CPU >> 2
+          5'd21: word = 51'h100000013400a;  // 277 measure LOW 0xa over 2 words
+          5'd22: word = 51'h0800100000002;  // 278 F = P
+          5'd23: word = 51'h0800180000003;  // 279 G = !P
+          5'd24: word = 51'h48840fc43420a;  // 280 parameters Q LOW 0xa step 4 up
+          5'd25: word = 51'h4400000002040;  // 281 call find
+          5'd26: word = 51'h054867c200000;  // 282 EQ1 = ZERO ADD Q if G & !H
+          5'd27: word = 51'h054a61c103ff0;  // 283 EQ1 = B ADD -1 if G & H
+          5'd28: word = 51'h0800180000005;  // 284 G = F
+          5'd29: word = 51'h48800fc43420a;  // 285 parameters Q LOW 0xa step 4 down
+          5'd30: word = 51'h4400000002040;  // 286 call find
+          5'd31: word = 51'h0d48000000009;  // 287 FAIL 0 if G & !H
           default: word = '0;
         endcase
       end
       5'd9: begin
         case (address[4:0])
-          5'd0 : word = 51'h2000100001163;  // 288 jump LOOP deskew_middle
-          5'd1 : word = 51'h040027c840000;  // 289 WI = ZERO ADD WI >> 2
-          5'd2 : word = 51'h0800080000000;  // 290 H = 0
-          5'd3 : word = 51'h280007c000024;  // 291 port FORCE 2
-          5'd4 : word = 51'h0800180000001;  // 292 G = 1
-          5'd5 : word = 51'h0908100000000;  // 293 F = 0 if G
-          5'd6 : word = 51'h05082a0604000;  // 294 WQ = T SUB CPU if G
-          5'd7 : word = 51'h2400100000030;  // 295 loop2 = 3
-          // edge_column_0
-          5'd8 : word = 51'h0508294804000;  // 296 WQ = WQ SUB WI if G
-          5'd9 : word = 51'h0508294824000;  // 297 WQ = WQ SUB WI >> 1 if G
-          5'd10: word = 51'h2400180000040;  // 298 loop3 = 4
-          // edge_point_0
-          5'd11: word = 51'h0800200000000;  // 299 V = 0
-          5'd12: word = 51'h050807ca00000;  // 300 I = ZERO ADD WQ if G
-          5'd13: word = 51'h0508081200000;  // 301 Q = I ADD S if G
-          5'd14: word = 51'h100000012400f;  // 302 measure ERR 0xf over 2 words
-          5'd15: word = 51'h0a10000000000;  // 303 P = 0 if V
-          5'd16: word = 51'h056937c000000;  // 304 A = ZERO ADD I if G & P & !H
-          5'd17: word = 51'h05293fc000000;  // 305 B = ZERO ADD I if G & P
-          5'd18: word = 51'h0929080000001;  // 306 H = 1 if G & P
-          5'd19: word = 51'h0508294800000;  // 307 WQ = WQ ADD WI if G
-          5'd20: word = 51'h20001800012b3;  // 308 jump LOOP edge_point_0
-          5'd21: word = 51'h0508294804000;  // 309 WQ = WQ SUB WI if G
-          5'd22: word = 51'h0508294804000;  // 310 WQ = WQ SUB WI if G
-          5'd23: word = 51'h0508294824000;  // 311 WQ = WQ SUB WI >> 1 if G
-          5'd24: word = 51'h0508294600000;  // 312 WQ = WQ ADD CPU if G
-          5'd25: word = 51'h2000100001283;  // 313 jump LOOP edge_column_0
-          5'd26: word = 51'h280007c000034;  // 314 port FORCE 3
-          5'd27: word = 51'h0800180000008;  // 315 G = !H
-          5'd28: word = 51'h0908100000001;  // 316 F = 1 if G
-          5'd29: word = 51'h05082a0604000;  // 317 WQ = T SUB CPU if G
-          5'd30: word = 51'h2400100000030;  // 318 loop2 = 3
-          // edge_column_1
-          5'd31: word = 51'h0508294804000;  // 319 WQ = WQ SUB WI if G
+          5'd0 : word = 51'h054a67ce00000;  // 288 EQ1 = ZERO ADD B if G & H
+          5'd1 : word = 51'h0800180000001;  // 289 G = 1
+          5'd2 : word = 51'h040032d800000;  // 290 A = EQ0 ADD EQ1
+          5'd3 : word = 51'h0400318804000;  // 291 A = A SUB WI
+          5'd4 : word = 51'h0400318a04000;  // 292 A = A SUB WQ
+          5'd5 : word = 51'h0400319204000;  // 293 A = A SUB S
+          5'd6 : word = 51'h0400319204000;  // 294 A = A SUB S
+          5'd7 : word = 51'h040001810ffc0;  // 295  = A LT -4
+          5'd8 : word = 51'h0821180000000;  // 296 G = 0 if P
+          5'd9 : word = 51'h0400018110050;  // 297  = A GE 5
+          5'd10: word = 51'h0821180000000;  // 298 G = 0 if P
+          5'd11: word = 51'h0400318100020;  // 299 A = A ADD 2
+          5'd12: word = 51'h05084a4c40000;  // 300 S = S ADD A >> 2 if G
+          5'd13: word = 51'h04005ad204000;  // 301 EQ0 = EQ0 SUB S
+          5'd14: word = 51'h0400631204000;  // 302 EQ1 = EQ1 SUB S
+          5'd15: word = 51'h040001160c000;  // 303  = WI LT EQ0
+          5'd16: word = 51'h042127d600000;  // 304 WI = ZERO ADD EQ0 if P
+          5'd17: word = 51'h0400030a0c000;  // 305  = EQ1 LT WQ
+          5'd18: word = 51'h04212fd800000;  // 306 WQ = ZERO ADD EQ1 if P
+          5'd19: word = 51'h0400010a0c000;  // 307  = WI LT WQ
+          5'd20: word = 51'h0c20000000009;  // 308 FAIL 0 if !P
+          5'd21: word = 51'h0800180000001;  // 309 G = 1
+          5'd22: word = 51'h0400410a08000;  // 310 T = WI AVG WQ
+          5'd23: word = 51'h0400214804000;  // 311 WI = WQ SUB WI
+          5'd24: word = 51'h2400100000020;  // 312 loop2 = 2
+          // deskew_middle
+          5'd25: word = 51'h0400321220000;  // 313 A = T ADD S >> 1
+          5'd26: word = 51'h04003fc101000;  // 314 B = ZERO ADD 256
+          5'd27: word = 51'h040039c624000;  // 315 B = B SUB CPU >> 1
+          5'd28: word = 51'h040039c6a4000;  // 316 B = B SUB CPU >> 5
+          5'd29: word = 51'h0400018e0c000;  // 317  = A LT B
+          5'd30: word = 51'h0421420600000;  // 318 T = T ADD CPU if P
+          5'd31: word = 51'h0400321220000;  // 319 A = T ADD S >> 1
           default: word = '0;
         endcase
       end
       5'd10: begin
         case (address[4:0])
-          5'd0 : word = 51'h0508294824000;  // 320 WQ = WQ SUB WI >> 1 if G
-          5'd1 : word = 51'h2400180000040;  // 321 loop3 = 4
-          // edge_point_1
-          5'd2 : word = 51'h0800200000000;  // 322 V = 0
-          5'd3 : word = 51'h050807ca00000;  // 323 I = ZERO ADD WQ if G
-          5'd4 : word = 51'h0508081200000;  // 324 Q = I ADD S if G
-          5'd5 : word = 51'h100000012400f;  // 325 measure ERR 0xf over 2 words
-          5'd6 : word = 51'h0a10000000000;  // 326 P = 0 if V
-          5'd7 : word = 51'h056937c000000;  // 327 A = ZERO ADD I if G & P & !H
-          5'd8 : word = 51'h05293fc000000;  // 328 B = ZERO ADD I if G & P
-          5'd9 : word = 51'h0929080000001;  // 329 H = 1 if G & P
-          5'd10: word = 51'h0508294800000;  // 330 WQ = WQ ADD WI if G
-          5'd11: word = 51'h2000180001423;  // 331 jump LOOP edge_point_1
-          5'd12: word = 51'h0508294804000;  // 332 WQ = WQ SUB WI if G
+          5'd0 : word = 51'h04003fc101000;  // 320 B = ZERO ADD 256
+          5'd1 : word = 51'h040039c620000;  // 321 B = B ADD CPU >> 1
+          5'd2 : word = 51'h040039c6a0000;  // 322 B = B ADD CPU >> 5
+          5'd3 : word = 51'h0400018e10000;  // 323  = A GE B
+          5'd4 : word = 51'h0421420604000;  // 324 T = T SUB CPU if P
+          5'd5 : word = 51'h2000100001393;  // 325 jump LOOP deskew_middle
+          5'd6 : word = 51'h040027c840000;  // 326 WI = ZERO ADD WI >> 2
+          5'd7 : word = 51'h0800080000000;  // 327 H = 0
+          5'd8 : word = 51'h280007c000024;  // 328 port FORCE 2
+          5'd9 : word = 51'h0800180000001;  // 329 G = 1
+          5'd10: word = 51'h0908100000000;  // 330 F = 0 if G
+          5'd11: word = 51'h05082a0604000;  // 331 WQ = T SUB CPU if G
+          5'd12: word = 51'h2400100000030;  // 332 loop2 = 3
+          // edge_column_0
           5'd13: word = 51'h0508294804000;  // 333 WQ = WQ SUB WI if G
           5'd14: word = 51'h0508294824000;  // 334 WQ = WQ SUB WI >> 1 if G
-          5'd15: word = 51'h0508294600000;  // 335 WQ = WQ ADD CPU if G
-          5'd16: word = 51'h20001000013f3;  // 336 jump LOOP edge_column_1
-          5'd17: word = 51'h280007c000004;  // 337 port FORCE 0
-          5'd18: word = 51'h0840100000000;  // 338 F = 0 if !H
-          5'd19: word = 51'h0400318e08000;  // 339 A = A AVG B
-          5'd20: word = 51'h0400319004000;  // 340 A = A SUB T
-          5'd21: word = 51'h0c80000000000;  // 341 QSET 0 if !F
-          5'd22: word = 51'h0c84000000020;  // 342 QSET 2 if F
-          5'd23: word = 51'h04003fc604000;  // 343 B = ZERO SUB CPU
-          5'd24: word = 51'h0442018e10000;  // 344  = A GE B if H
-          5'd25: word = 51'h0c63000000001;  // 345 QINC 0 if H & P
-          5'd26: word = 51'h044201be10000;  // 346  = A GE ZERO if H
-          5'd27: word = 51'h0c63000000001;  // 347 QINC 0 if H & P
-          5'd28: word = 51'h0442018610000;  // 348  = A GE CPU if H
-          5'd29: word = 51'h0c63000000001;  // 349 QINC 0 if H & P
-          5'd30: word = 51'h040007d000000;  // 350 I = ZERO ADD T
-          5'd31: word = 51'h04000a1200000;  // 351 Q = T ADD S
+          5'd15: word = 51'h2400180000040;  // 335 loop3 = 4
+          // edge_point_0
+          5'd16: word = 51'h0800200000000;  // 336 V = 0
+          5'd17: word = 51'h050807ca00000;  // 337 I = ZERO ADD WQ if G
+          5'd18: word = 51'h0508081200000;  // 338 Q = I ADD S if G
+          5'd19: word = 51'h100000012400f;  // 339 measure ERR 0xf over 2 words
+          5'd20: word = 51'h0a10000000000;  // 340 P = 0 if V
+          5'd21: word = 51'h056937c000000;  // 341 A = ZERO ADD I if G & P & !H
+          5'd22: word = 51'h05293fc000000;  // 342 B = ZERO ADD I if G & P
+          5'd23: word = 51'h0929080000001;  // 343 H = 1 if G & P
+          5'd24: word = 51'h0508294800000;  // 344 WQ = WQ ADD WI if G
+          5'd25: word = 51'h2000180001503;  // 345 jump LOOP edge_point_0
+          5'd26: word = 51'h0508294804000;  // 346 WQ = WQ SUB WI if G
+          5'd27: word = 51'h0508294804000;  // 347 WQ = WQ SUB WI if G
+          5'd28: word = 51'h0508294824000;  // 348 WQ = WQ SUB WI >> 1 if G
+          5'd29: word = 51'h0508294600000;  // 349 WQ = WQ ADD CPU if G
+          5'd30: word = 51'h20001000014d3;  // 350 jump LOOP edge_column_0
+          5'd31: word = 51'h280007c000034;  // 351 port FORCE 3
           default: word = '0;
         endcase
       end
       5'd11: begin
         case (address[4:0])
-          5'd0 : word = 51'h100000014400f;  // 352 measure ERR 0xf over 4 words
-          5'd1 : word = 51'h0c21000000003;  // 353 QTOG 0 if P
-          5'd2 : word = 51'h100008014400f;  // 354 measure ERR 0xf over 4 words
-          5'd3 : word = 51'h0c21000000009;  // 355 FAIL 0 if P
-          5'd4 : word = 51'h04002fc200000;  // 356 WQ = ZERO ADD Q
-          5'd5 : word = 51'h0800180000001;  // 357 G = 1
-          5'd6 : word = 51'h0400020804000;  // 358 I = T SUB WI
-          5'd7 : word = 51'h0400000804000;  // 359 I = I SUB WI
-          5'd8 : word = 51'h0400000100080;  // 360 I = I ADD 8
-          5'd9 : word = 51'h489007c454105;  // 361 parameters I LOW 0x5 step 4 down
-          5'd10: word = 51'h4400000001c30;  // 362 call find
-          5'd11: word = 51'h0c40000000009;  // 363 FAIL 0 if !H
-          5'd12: word = 51'h0c84000000009;  // 364 FAIL 0 if F
-          5'd13: word = 51'h040049c100010;  // 365 S = B ADD 1
-          5'd14: word = 51'h0800180000001;  // 366 G = 1
-          5'd15: word = 51'h0400024600000;  // 367 I = S ADD CPU
-          5'd16: word = 51'h0400000100180;  // 368 I = I ADD 24
-          5'd17: word = 51'h1000000158005;  // 369 measure HIGH 0x5 over 4 words
-          5'd18: word = 51'h0800100000002;  // 370 F = P
-          5'd19: word = 51'h0800180000003;  // 371 G = !P
-          5'd20: word = 51'h488007c458105;  // 372 parameters I HIGH 0x5 step 4 down
-          5'd21: word = 51'h4400000001c30;  // 373 call find
-          5'd22: word = 51'h0d48000000009;  // 374 FAIL 0 if G & !H
-          5'd23: word = 51'h054a51c100010;  // 375 U = B ADD 1 if G & H
-          5'd24: word = 51'h0800180000005;  // 376 G = F
-          5'd25: word = 51'h488407c458105;  // 377 parameters I HIGH 0x5 step 4 up
-          5'd26: word = 51'h4400000001c30;  // 378 call find
-          5'd27: word = 51'h0d48000000009;  // 379 FAIL 0 if G & !H
-          5'd28: word = 51'h054a57ce00000;  // 380 U = ZERO ADD B if G & H
-          5'd29: word = 51'h040007d000000;  // 381 I = ZERO ADD T
-          5'd30: word = 51'h0e10000000009;  // 382 FAIL 0 if V
-          5'd31: word = 51'h0800180000001;  // 383 G = 1
+          5'd0 : word = 51'h0800180000008;  // 352 G = !H
+          5'd1 : word = 51'h0908100000001;  // 353 F = 1 if G
+          5'd2 : word = 51'h05082a0604000;  // 354 WQ = T SUB CPU if G
+          5'd3 : word = 51'h2400100000030;  // 355 loop2 = 3
+          // edge_column_1
+          5'd4 : word = 51'h0508294804000;  // 356 WQ = WQ SUB WI if G
+          5'd5 : word = 51'h0508294824000;  // 357 WQ = WQ SUB WI >> 1 if G
+          5'd6 : word = 51'h2400180000040;  // 358 loop3 = 4
+          // edge_point_1
+          5'd7 : word = 51'h0800200000000;  // 359 V = 0
+          5'd8 : word = 51'h050807ca00000;  // 360 I = ZERO ADD WQ if G
+          5'd9 : word = 51'h0508081200000;  // 361 Q = I ADD S if G
+          5'd10: word = 51'h100000012400f;  // 362 measure ERR 0xf over 2 words
+          5'd11: word = 51'h0a10000000000;  // 363 P = 0 if V
+          5'd12: word = 51'h056937c000000;  // 364 A = ZERO ADD I if G & P & !H
+          5'd13: word = 51'h05293fc000000;  // 365 B = ZERO ADD I if G & P
+          5'd14: word = 51'h0929080000001;  // 366 H = 1 if G & P
+          5'd15: word = 51'h0508294800000;  // 367 WQ = WQ ADD WI if G
+          5'd16: word = 51'h2000180001673;  // 368 jump LOOP edge_point_1
+          5'd17: word = 51'h0508294804000;  // 369 WQ = WQ SUB WI if G
+          5'd18: word = 51'h0508294804000;  // 370 WQ = WQ SUB WI if G
+          5'd19: word = 51'h0508294824000;  // 371 WQ = WQ SUB WI >> 1 if G
+          5'd20: word = 51'h0508294600000;  // 372 WQ = WQ ADD CPU if G
+          5'd21: word = 51'h2000100001643;  // 373 jump LOOP edge_column_1
+          5'd22: word = 51'h280007c000004;  // 374 port FORCE 0
+          5'd23: word = 51'h0840100000000;  // 375 F = 0 if !H
+          5'd24: word = 51'h0400318e08000;  // 376 A = A AVG B
+          5'd25: word = 51'h0400319004000;  // 377 A = A SUB T
+          5'd26: word = 51'h0c80000000000;  // 378 QSET 0 if !F
+          5'd27: word = 51'h0c84000000020;  // 379 QSET 2 if F
+          5'd28: word = 51'h04003fc604000;  // 380 B = ZERO SUB CPU
+          5'd29: word = 51'h0442018e10000;  // 381  = A GE B if H
+          5'd30: word = 51'h0c63000000001;  // 382 QINC 0 if H & P
+          5'd31: word = 51'h044201be10000;  // 383  = A GE ZERO if H
           default: word = '0;
         endcase
       end
       5'd12: begin
         case (address[4:0])
-          5'd0 : word = 51'h0400094804000;  // 384 Q = WQ SUB WI
-          5'd1 : word = 51'h0400084804000;  // 385 Q = Q SUB WI
-          5'd2 : word = 51'h0400084100080;  // 386 Q = Q ADD 8
-          5'd3 : word = 51'h48900fc45410a;  // 387 parameters Q LOW 0xa step 4 down
-          5'd4 : word = 51'h4400000001c30;  // 388 call find
-          5'd5 : word = 51'h0c40000000009;  // 389 FAIL 0 if !H
-          5'd6 : word = 51'h0c84000000009;  // 390 FAIL 0 if F
-          5'd7 : word = 51'h040059c100010;  // 391 EQ0 = B ADD 1
-          5'd8 : word = 51'h0800180000001;  // 392 G = 1
-          5'd9 : word = 51'h04000ac600000;  // 393 Q = EQ0 ADD CPU
-          5'd10: word = 51'h0400084100180;  // 394 Q = Q ADD 24
-          5'd11: word = 51'h100000015800a;  // 395 measure HIGH 0xa over 4 words
-          5'd12: word = 51'h0800100000002;  // 396 F = P
-          5'd13: word = 51'h0800180000003;  // 397 G = !P
-          5'd14: word = 51'h48800fc45810a;  // 398 parameters Q HIGH 0xa step 4 down
-          5'd15: word = 51'h4400000001c30;  // 399 call find
-          5'd16: word = 51'h0d48000000009;  // 400 FAIL 0 if G & !H
-          5'd17: word = 51'h054a61c100010;  // 401 EQ1 = B ADD 1 if G & H
-          5'd18: word = 51'h0800180000005;  // 402 G = F
-          5'd19: word = 51'h48840fc45810a;  // 403 parameters Q HIGH 0xa step 4 up
-          5'd20: word = 51'h4400000001c30;  // 404 call find
-          5'd21: word = 51'h0d48000000009;  // 405 FAIL 0 if G & !H
-          5'd22: word = 51'h054a67ce00000;  // 406 EQ1 = ZERO ADD B if G & H
-          5'd23: word = 51'h04000fca00000;  // 407 Q = ZERO ADD WQ
-          5'd24: word = 51'h0e10000000009;  // 408 FAIL 0 if V
-          5'd25: word = 51'h483407c204010;  // 409 parameters I ERR 0x0 step 1 up
-          5'd26: word = 51'h4400000002560;  // 410 call deskew_offset
-          5'd27: word = 51'h48360fc204010;  // 411 parameters Q ERR 0x0 step 1 up
-          5'd28: word = 51'h4400000002560;  // 412 call deskew_offset
-          5'd29: word = 51'h04006fc100000;  // 413 J = ZERO ADD 0
-          5'd30: word = 51'h2000000001c19;  // 414 jump NOACT all_failed
-          5'd31: word = 51'h1c00000000060;  // 415 step ALIGN
+          5'd0 : word = 51'h0c63000000001;  // 384 QINC 0 if H & P
+          5'd1 : word = 51'h0442018610000;  // 385  = A GE CPU if H
+          5'd2 : word = 51'h0c63000000001;  // 386 QINC 0 if H & P
+          5'd3 : word = 51'h040007d000000;  // 387 I = ZERO ADD T
+          5'd4 : word = 51'h04000a1200000;  // 388 Q = T ADD S
+          5'd5 : word = 51'h100000014400f;  // 389 measure ERR 0xf over 4 words
+          5'd6 : word = 51'h0c21000000003;  // 390 QTOG 0 if P
+          5'd7 : word = 51'h100008014400f;  // 391 measure ERR 0xf over 4 words
+          5'd8 : word = 51'h0c21000000009;  // 392 FAIL 0 if P
+          5'd9 : word = 51'h04002fc200000;  // 393 WQ = ZERO ADD Q
+          5'd10: word = 51'h0800180000001;  // 394 G = 1
+          5'd11: word = 51'h0400020804000;  // 395 I = T SUB WI
+          5'd12: word = 51'h0400000804000;  // 396 I = I SUB WI
+          5'd13: word = 51'h0400000100080;  // 397 I = I ADD 8
+          5'd14: word = 51'h489007c454105;  // 398 parameters I LOW 0x5 step 4 down
+          5'd15: word = 51'h4400000002040;  // 399 call find
+          5'd16: word = 51'h0c40000000009;  // 400 FAIL 0 if !H
+          5'd17: word = 51'h0c84000000009;  // 401 FAIL 0 if F
+          5'd18: word = 51'h040049c100010;  // 402 S = B ADD 1
+          5'd19: word = 51'h0800180000001;  // 403 G = 1
+          5'd20: word = 51'h0400024600000;  // 404 I = S ADD CPU
+          5'd21: word = 51'h0400000100180;  // 405 I = I ADD 24
+          5'd22: word = 51'h1000000158005;  // 406 measure HIGH 0x5 over 4 words
+          5'd23: word = 51'h0800100000002;  // 407 F = P
+          5'd24: word = 51'h0800180000003;  // 408 G = !P
+          5'd25: word = 51'h488007c458105;  // 409 parameters I HIGH 0x5 step 4 down
+          5'd26: word = 51'h4400000002040;  // 410 call find
+          5'd27: word = 51'h0d48000000009;  // 411 FAIL 0 if G & !H
+          5'd28: word = 51'h054a51c100010;  // 412 U = B ADD 1 if G & H
+          5'd29: word = 51'h0800180000005;  // 413 G = F
+          5'd30: word = 51'h488407c458105;  // 414 parameters I HIGH 0x5 step 4 up
+          5'd31: word = 51'h4400000002040;  // 415 call find
           default: word = '0;
         endcase
       end
       5'd13: begin
         case (address[4:0])
-          5'd0 : word = 51'h1400000000500;  // 416 request ALIGN
-          5'd1 : word = 51'h1800000000040;  // 417 wait 4 words
-          5'd2 : word = 51'h2c00000000000;  // 418 align
-          5'd3 : word = 51'h3000000000000;  // 419 dsync
-          5'd4 : word = 51'h280007c000007;  // 420 port TRAINED 0
-          5'd5 : word = 51'h1c00000000070;  // 421 step TRACK
-          // track
-          5'd6 : word = 51'h3400000000000;  // 422 breq
-          5'd7 : word = 51'h3800000000000;  // 423 bwait
-          5'd8 : word = 51'h489007c204045;  // 424 parameters I ERR 0x5 step 4 down
-          5'd9 : word = 51'h44000000025f0;  // 425 call track_line
-          // track_q
-          5'd10: word = 51'h3400000000000;  // 426 breq
-          5'd11: word = 51'h3800000000000;  // 427 bwait
-          5'd12: word = 51'h48920fc20404a;  // 428 parameters Q ERR 0xa step 4 down
-          5'd13: word = 51'h44000000025f0;  // 429 call track_line
-          5'd14: word = 51'h2000000001a60;  // 430 jump ALWAYS track
-          // track_late
-          5'd15: word = 51'h04008fd000000;  // 431 LINE = ZERO ADD T
-          5'd16: word = 51'h0c0000000003c;  // 432 HSRCH 3
-          5'd17: word = 51'h2000000001b4b;  // 433 jump QLINE track_late_q
-          5'd18: word = 51'h0400034114000;  // 434  = J BIT 0
-          5'd19: word = 51'h0c2100000000b;  // 435 ETOG 0 if P
-          // track_late_q
-          5'd20: word = 51'h04006fc100000;  // 436 J = ZERO ADD 0
-          5'd21: word = 51'h0800180000001;  // 437 G = 1
-          5'd22: word = 51'h040034e404000;  // 438 A = EDGE1 SUB EDGE0
-          5'd23: word = 51'h040047e800000;  // 439 T = ZERO ADD OFFSET
-          5'd24: word = 51'h4400000002420;  // 440 call fraction
-          5'd25: word = 51'h040039e400000;  // 441 B = B ADD EDGE0
-          5'd26: word = 51'h050801e20c000;  // 442  = B LT LINE if G
-          5'd27: word = 51'h05298c4103ff0;  // 443 LINE = LINE ADD -1 if G & P
-          5'd28: word = 51'h0508044e0c000;  // 444  = LINE LT B if G
-          5'd29: word = 51'h05298c4100010;  // 445 LINE = LINE ADD 1 if G & P
-          5'd30: word = 51'h3c00000000000;  // 446 bend
-          5'd31: word = 51'h2000000001a6b;  // 447 jump QLINE track
+          5'd0 : word = 51'h0d48000000009;  // 416 FAIL 0 if G & !H
+          5'd1 : word = 51'h054a57ce00000;  // 417 U = ZERO ADD B if G & H
+          5'd2 : word = 51'h040007d000000;  // 418 I = ZERO ADD T
+          5'd3 : word = 51'h0e10000000009;  // 419 FAIL 0 if V
+          5'd4 : word = 51'h0800180000001;  // 420 G = 1
+          5'd5 : word = 51'h0400094804000;  // 421 Q = WQ SUB WI
+          5'd6 : word = 51'h0400084804000;  // 422 Q = Q SUB WI
+          5'd7 : word = 51'h0400084100080;  // 423 Q = Q ADD 8
+          5'd8 : word = 51'h48900fc45410a;  // 424 parameters Q LOW 0xa step 4 down
+          5'd9 : word = 51'h4400000002040;  // 425 call find
+          5'd10: word = 51'h0c40000000009;  // 426 FAIL 0 if !H
+          5'd11: word = 51'h0c84000000009;  // 427 FAIL 0 if F
+          5'd12: word = 51'h040059c100010;  // 428 EQ0 = B ADD 1
+          5'd13: word = 51'h0800180000001;  // 429 G = 1
+          5'd14: word = 51'h04000ac600000;  // 430 Q = EQ0 ADD CPU
+          5'd15: word = 51'h0400084100180;  // 431 Q = Q ADD 24
+          5'd16: word = 51'h100000015800a;  // 432 measure HIGH 0xa over 4 words
+          5'd17: word = 51'h0800100000002;  // 433 F = P
+          5'd18: word = 51'h0800180000003;  // 434 G = !P
+          5'd19: word = 51'h48800fc45810a;  // 435 parameters Q HIGH 0xa step 4 down
+          5'd20: word = 51'h4400000002040;  // 436 call find
+          5'd21: word = 51'h0d48000000009;  // 437 FAIL 0 if G & !H
+          5'd22: word = 51'h054a61c100010;  // 438 EQ1 = B ADD 1 if G & H
+          5'd23: word = 51'h0800180000005;  // 439 G = F
+          5'd24: word = 51'h48840fc45810a;  // 440 parameters Q HIGH 0xa step 4 up
+          5'd25: word = 51'h4400000002040;  // 441 call find
+          5'd26: word = 51'h0d48000000009;  // 442 FAIL 0 if G & !H
+          5'd27: word = 51'h054a67ce00000;  // 443 EQ1 = ZERO ADD B if G & H
+          5'd28: word = 51'h04000fca00000;  // 444 Q = ZERO ADD WQ
+          5'd29: word = 51'h0e10000000009;  // 445 FAIL 0 if V
+          5'd30: word = 51'h489007c204045;  // 446 parameters I ERR 0x5 step 4 down
+          5'd31: word = 51'h0800180000001;  // 447 G = 1
           default: word = '0;
         endcase
       end
       5'd14: begin
         case (address[4:0])
-          5'd0 : word = 51'h2000000001aa0;  // 448 jump ALWAYS track_q
-          // all_failed
-          5'd1 : word = 51'h280007c000007;  // 449 port TRAINED 0
-          5'd2 : word = 51'h4000000000000;  // 450 halt
-          // find
-          5'd3 : word = 51'h0908080000000;  // 451 H = 0 if G
-          5'd4 : word = 51'h0908200000000;  // 452 V = 0 if G
-          5'd5 : word = 51'h100000011c000;  // 453 measure PARAM 0x0 over 1 words
-          5'd6 : word = 51'h2000000001c8c;  // 454 jump NFIRST find_preset
-          5'd7 : word = 51'h0908100000002;  // 455 F = P if G
-          // find_preset
-          5'd8 : word = 51'h0908000000007;  // 456 P = P^F if G
-          5'd9 : word = 51'h0908080000002;  // 457 H = P if G
-          5'd10: word = 51'h0508344100008;  // 458 A = LINE ADD back if G
-          5'd11: word = 51'h2400000000001;  // 459 loop0 = steps
-          // find_coarse
-          5'd12: word = 51'h2000000001d52;  // 460 jump NOSEARCH find_fine
-          5'd13: word = 51'h074837e200000;  // 461 A = ZERO ADD LINE if G & !H & !V
-          5'd14: word = 51'h07488c4100001;  // 462 LINE = LINE ADD step if G & !H & !V
-          5'd15: word = 51'h2000000001d14;  // 463 jump NPAIR find_single
-          5'd16: word = 51'h0548081200000;  // 464 Q = I ADD S if G & !H
-          // find_single
-          5'd17: word = 51'h100000001c000;  // 465 measure PARAM 0x0 over 1 words
-          5'd18: word = 51'h0948000000007;  // 466 P = P^F if G & !H
-          5'd19: word = 51'h0b48080000002;  // 467 H = P if G & !H & !V
-          5'd20: word = 51'h2000000001cc3;  // 468 jump LOOP find_coarse
-          // find_fine
-          5'd21: word = 51'h054a3fe200000;  // 469 B = ZERO ADD LINE if G & H
-          5'd22: word = 51'h054a318100004;  // 470 A = A ADD sign if G & H
-          5'd23: word = 51'h2400080000002;  // 471 loop1 = refine
-          // find_refine
-          5'd24: word = 51'h054a898100002;  // 472 LINE = A ADD down if G & H
-          5'd25: word = 51'h054a8c4e08000;  // 473 LINE = LINE AVG B if G & H
-          5'd26: word = 51'h2000000001dc4;  // 474 jump NPAIR find_probe
-          5'd27: word = 51'h054a081200000;  // 475 Q = I ADD S if G & H
-          // find_probe
-          5'd28: word = 51'h100000001c000;  // 476 measure PARAM 0x0 over 1 words
-          5'd29: word = 51'h094a000000007;  // 477 P = P^F if G & H
-          5'd30: word = 51'h056b3fe200000;  // 478 B = ZERO ADD LINE if G & H & P
-          5'd31: word = 51'h056a344100004;  // 479 A = LINE ADD sign if G & H & !P
+          5'd0 : word = 51'h04006fc100000;  // 448 J = ZERO ADD 0
+          5'd1 : word = 51'h040037c100000;  // 449 A = ZERO ADD 0
+          5'd2 : word = 51'h2400100000040;  // 450 loop2 = 4
+          // deskew_mean_i
+          5'd3 : word = 51'h04008fe400000;  // 451 LINE = ZERO ADD EDGE0
+          5'd4 : word = 51'h4400000002230;  // 452 call edge_i0
+          5'd5 : word = 51'h0e10000000009;  // 453 FAIL 0 if V
+          5'd6 : word = 51'h04006b6400000;  // 454 J = J ADD EDGE0
+          5'd7 : word = 51'h04008fe600000;  // 455 LINE = ZERO ADD EDGE1
+          5'd8 : word = 51'h44000000023a0;  // 456 call edge_i1
+          5'd9 : word = 51'h0e10000000009;  // 457 FAIL 0 if V
+          5'd10: word = 51'h040031a600000;  // 458 A = A ADD EDGE1
+          5'd11: word = 51'h2000100001c33;  // 459 jump LOOP deskew_mean_i
+          5'd12: word = 51'h04008fd000000;  // 460 LINE = ZERO ADD T
+          5'd13: word = 51'h44000000029b0;  // 461 call deskew_offset
+          5'd14: word = 51'h48920fc20404a;  // 462 parameters Q ERR 0xa step 4 down
+          5'd15: word = 51'h0800180000001;  // 463 G = 1
+          5'd16: word = 51'h04006fc100000;  // 464 J = ZERO ADD 0
+          5'd17: word = 51'h040037c100000;  // 465 A = ZERO ADD 0
+          5'd18: word = 51'h2400100000040;  // 466 loop2 = 4
+          // deskew_mean_q
+          5'd19: word = 51'h04008fe400000;  // 467 LINE = ZERO ADD EDGE0
+          5'd20: word = 51'h4400000002510;  // 468 call edge_q0
+          5'd21: word = 51'h0e10000000009;  // 469 FAIL 0 if V
+          5'd22: word = 51'h04006b6400000;  // 470 J = J ADD EDGE0
+          5'd23: word = 51'h04008fe600000;  // 471 LINE = ZERO ADD EDGE1
+          5'd24: word = 51'h44000000025f0;  // 472 call edge_q1
+          5'd25: word = 51'h0e10000000009;  // 473 FAIL 0 if V
+          5'd26: word = 51'h040031a600000;  // 474 A = A ADD EDGE1
+          5'd27: word = 51'h2000100001d33;  // 475 jump LOOP deskew_mean_q
+          5'd28: word = 51'h04008fca00000;  // 476 LINE = ZERO ADD WQ
+          5'd29: word = 51'h44000000029b0;  // 477 call deskew_offset
+          5'd30: word = 51'h04006fc100000;  // 478 J = ZERO ADD 0
+          5'd31: word = 51'h2000000002029;  // 479 jump NOACT all_failed
           default: word = '0;
         endcase
       end
       5'd15: begin
         case (address[4:0])
-          5'd0 : word = 51'h2000080001d83;  // 480 jump LOOP find_refine
-          5'd1 : word = 51'h200000000000d;  // 481 return
-          // edge_i0
-          5'd2 : word = 51'h0908080000000;  // 482 H = 0 if G
-          5'd3 : word = 51'h0908200000000;  // 483 V = 0 if G
-          5'd4 : word = 51'h0d0800000000c;  // 484 HSRCH 0 if G
-          5'd5 : word = 51'h1000000115af5;  // 485 measure LOW 0x5 over 1 words or go to track_late
-          5'd6 : word = 51'h0908080000009;  // 486 H = Z if G
-          5'd7 : word = 51'h214a000001f6a;  // 487 jump ANY edge_i0_garbled
-          // edge_i0_measured
-          5'd8 : word = 51'h0908080000000;  // 488 H = 0 if G
-          5'd9 : word = 51'h0908100000002;  // 489 F = P if G
-          5'd10: word = 51'h2400000000001;  // 490 loop0 = steps
-          // edge_i0_step
-          5'd11: word = 51'h05488c7e18000;  // 491 LINE = LINE STEP ZERO if G & !H
-          5'd12: word = 51'h1000000015af5;  // 492 measure LOW 0x5 over 1 words or go to track_late
-          5'd13: word = 51'h0b48080000007;  // 493 H = P^F if G & !H & !V
-          5'd14: word = 51'h054897e200000;  // 494 EDGE0 = ZERO ADD LINE if G & !H
-          5'd15: word = 51'h2000000001ebe;  // 495 jump STEPS edge_i0_step
-          5'd16: word = 51'h09ca000000009;  // 496 P = Z if G & H & !F
-          5'd17: word = 51'h0deb00000001c;  // 497 HSRCH 1 if G & H & !F & P
-          5'd18: word = 51'h054a97e200000;  // 498 EDGE0 = ZERO ADD LINE if G & H
-          5'd19: word = 51'h05ca948100010;  // 499 EDGE0 = EDGE0 ADD 1 if G & !F & H
-          5'd20: word = 51'h0d0800000002c;  // 500 HSRCH 2 if G
-          5'd21: word = 51'h200000000000d;  // 501 return
-          // edge_i0_garbled
-          5'd22: word = 51'h0d4a00000001c;  // 502 HSRCH 1 if G & H
-          5'd23: word = 51'h1000000015af5;  // 503 measure LOW 0x5 over 1 words or go to track_late
-          5'd24: word = 51'h2000000001e80;  // 504 jump ALWAYS edge_i0_measured
-          // edge_i1
-          5'd25: word = 51'h0908080000000;  // 505 H = 0 if G
-          5'd26: word = 51'h0908200000000;  // 506 V = 0 if G
-          5'd27: word = 51'h0d0800000004c;  // 507 HSRCH 4 if G
-          5'd28: word = 51'h1000000119af5;  // 508 measure HIGH 0x5 over 1 words or go to track_late
-          5'd29: word = 51'h0908080000009;  // 509 H = Z if G
-          5'd30: word = 51'h214a0000020da;  // 510 jump ANY edge_i1_garbled
-          // edge_i1_measured
-          5'd31: word = 51'h0908080000000;  // 511 H = 0 if G
+          5'd0 : word = 51'h1c00000000060;  // 480 step ALIGN
+          5'd1 : word = 51'h1400000000500;  // 481 request ALIGN
+          5'd2 : word = 51'h1800000000040;  // 482 wait 4 words
+          5'd3 : word = 51'h2c00000000000;  // 483 align
+          5'd4 : word = 51'h3000000000000;  // 484 dsync
+          5'd5 : word = 51'h280007c000007;  // 485 port TRAINED 0
+          5'd6 : word = 51'h1c00000000070;  // 486 step TRACK
+          // track
+          5'd7 : word = 51'h3400000000000;  // 487 breq
+          5'd8 : word = 51'h3800000000000;  // 488 bwait
+          5'd9 : word = 51'h489007c204045;  // 489 parameters I ERR 0x5 step 4 down
+          5'd10: word = 51'h4400000002a70;  // 490 call track_line
+          // track_q
+          5'd11: word = 51'h3400000000000;  // 491 breq
+          5'd12: word = 51'h3800000000000;  // 492 bwait
+          5'd13: word = 51'h48920fc20404a;  // 493 parameters Q ERR 0xa step 4 down
+          5'd14: word = 51'h4400000002a70;  // 494 call track_line
+          5'd15: word = 51'h2000000001e70;  // 495 jump ALWAYS track
+          // track_late
+          5'd16: word = 51'h04008fd000000;  // 496 LINE = ZERO ADD T
+          5'd17: word = 51'h0c0000000003c;  // 497 HSRCH 3
+          5'd18: word = 51'h2000000001f5b;  // 498 jump QLINE track_late_q
+          5'd19: word = 51'h0400034114000;  // 499  = J BIT 0
+          5'd20: word = 51'h0c2100000000b;  // 500 ETOG 0 if P
+          // track_late_q
+          5'd21: word = 51'h04006fc100000;  // 501 J = ZERO ADD 0
+          5'd22: word = 51'h0800180000001;  // 502 G = 1
+          5'd23: word = 51'h040034e404000;  // 503 A = EDGE1 SUB EDGE0
+          5'd24: word = 51'h040047e800000;  // 504 T = ZERO ADD OFFSET
+          5'd25: word = 51'h4400000002830;  // 505 call fraction
+          5'd26: word = 51'h040039e400000;  // 506 B = B ADD EDGE0
+          5'd27: word = 51'h050801e20c000;  // 507  = B LT LINE if G
+          5'd28: word = 51'h05298c4103ff0;  // 508 LINE = LINE ADD -1 if G & P
+          5'd29: word = 51'h0508044e0c000;  // 509  = LINE LT B if G
+          5'd30: word = 51'h05298c4100010;  // 510 LINE = LINE ADD 1 if G & P
+          5'd31: word = 51'h3c00000000000;  // 511 bend
           default: word = '0;
         endcase
       end
       5'd16: begin
         case (address[4:0])
-          5'd0 : word = 51'h0908100000002;  // 512 F = P if G
-          5'd1 : word = 51'h2400000000001;  // 513 loop0 = steps
-          // edge_i1_step
-          5'd2 : word = 51'h05488c7e18000;  // 514 LINE = LINE STEP ZERO if G & !H
-          5'd3 : word = 51'h1000000019af5;  // 515 measure HIGH 0x5 over 1 words or go to track_late
-          5'd4 : word = 51'h0b48080000007;  // 516 H = P^F if G & !H & !V
-          5'd5 : word = 51'h05489fe200000;  // 517 EDGE1 = ZERO ADD LINE if G & !H
-          5'd6 : word = 51'h200000000202e;  // 518 jump STEPS edge_i1_step
-          5'd7 : word = 51'h09ca000000009;  // 519 P = Z if G & H & !F
-          5'd8 : word = 51'h0deb00000005c;  // 520 HSRCH 5 if G & H & !F & P
-          5'd9 : word = 51'h054a9fe200000;  // 521 EDGE1 = ZERO ADD LINE if G & H
-          5'd10: word = 51'h05ca9cc100010;  // 522 EDGE1 = EDGE1 ADD 1 if G & !F & H
-          5'd11: word = 51'h0d0800000006c;  // 523 HSRCH 6 if G
-          5'd12: word = 51'h200000000000d;  // 524 return
-          // edge_i1_garbled
-          5'd13: word = 51'h0d4a00000005c;  // 525 HSRCH 5 if G & H
-          5'd14: word = 51'h1000000019af5;  // 526 measure HIGH 0x5 over 1 words or go to track_late
-          5'd15: word = 51'h2000000001ff0;  // 527 jump ALWAYS edge_i1_measured
-          // edge_q0
-          5'd16: word = 51'h0908080000000;  // 528 H = 0 if G
-          5'd17: word = 51'h0908200000000;  // 529 V = 0 if G
-          5'd18: word = 51'h1000000115afa;  // 530 measure LOW 0xa over 1 words or go to track_late
-          // edge_q0_measured
-          5'd19: word = 51'h0908080000000;  // 531 H = 0 if G
-          5'd20: word = 51'h0908100000002;  // 532 F = P if G
-          5'd21: word = 51'h2400000000001;  // 533 loop0 = steps
-          // edge_q0_step
-          5'd22: word = 51'h05488c7e18000;  // 534 LINE = LINE STEP ZERO if G & !H
-          5'd23: word = 51'h1000000015afa;  // 535 measure LOW 0xa over 1 words or go to track_late
-          5'd24: word = 51'h0b48080000007;  // 536 H = P^F if G & !H & !V
-          5'd25: word = 51'h054897e200000;  // 537 EDGE0 = ZERO ADD LINE if G & !H
-          5'd26: word = 51'h200000000216e;  // 538 jump STEPS edge_q0_step
-          5'd27: word = 51'h054a97e200000;  // 539 EDGE0 = ZERO ADD LINE if G & H
-          5'd28: word = 51'h05ca948100010;  // 540 EDGE0 = EDGE0 ADD 1 if G & !F & H
-          5'd29: word = 51'h200000000000d;  // 541 return
-          // edge_q1
-          5'd30: word = 51'h0908080000000;  // 542 H = 0 if G
-          5'd31: word = 51'h0908200000000;  // 543 V = 0 if G
+          5'd0 : word = 51'h2000000001e7b;  // 512 jump QLINE track
+          5'd1 : word = 51'h2000000001eb0;  // 513 jump ALWAYS track_q
+          // all_failed
+          5'd2 : word = 51'h280007c000007;  // 514 port TRAINED 0
+          5'd3 : word = 51'h4000000000000;  // 515 halt
+          // find
+          5'd4 : word = 51'h0908080000000;  // 516 H = 0 if G
+          5'd5 : word = 51'h0908200000000;  // 517 V = 0 if G
+          5'd6 : word = 51'h100000011c000;  // 518 measure PARAM 0x0 over 1 words
+          5'd7 : word = 51'h200000000209c;  // 519 jump NFIRST find_preset
+          5'd8 : word = 51'h0908100000002;  // 520 F = P if G
+          // find_preset
+          5'd9 : word = 51'h0908000000007;  // 521 P = P^F if G
+          5'd10: word = 51'h0908080000002;  // 522 H = P if G
+          5'd11: word = 51'h0508344100008;  // 523 A = LINE ADD back if G
+          5'd12: word = 51'h2400000000001;  // 524 loop0 = steps
+          // find_coarse
+          5'd13: word = 51'h2000000002162;  // 525 jump NOSEARCH find_fine
+          5'd14: word = 51'h074837e200000;  // 526 A = ZERO ADD LINE if G & !H & !V
+          5'd15: word = 51'h07488c4100001;  // 527 LINE = LINE ADD step if G & !H & !V
+          5'd16: word = 51'h2000000002124;  // 528 jump NPAIR find_single
+          5'd17: word = 51'h0548081200000;  // 529 Q = I ADD S if G & !H
+          // find_single
+          5'd18: word = 51'h100000001c000;  // 530 measure PARAM 0x0 over 1 words
+          5'd19: word = 51'h0948000000007;  // 531 P = P^F if G & !H
+          5'd20: word = 51'h0b48080000002;  // 532 H = P if G & !H & !V
+          5'd21: word = 51'h20000000020d3;  // 533 jump LOOP find_coarse
+          // find_fine
+          5'd22: word = 51'h054a3fe200000;  // 534 B = ZERO ADD LINE if G & H
+          5'd23: word = 51'h054a318100004;  // 535 A = A ADD sign if G & H
+          5'd24: word = 51'h2400080000002;  // 536 loop1 = refine
+          // find_refine
+          5'd25: word = 51'h054a898100002;  // 537 LINE = A ADD down if G & H
+          5'd26: word = 51'h054a8c4e08000;  // 538 LINE = LINE AVG B if G & H
+          5'd27: word = 51'h20000000021d4;  // 539 jump NPAIR find_probe
+          5'd28: word = 51'h054a081200000;  // 540 Q = I ADD S if G & H
+          // find_probe
+          5'd29: word = 51'h100000001c000;  // 541 measure PARAM 0x0 over 1 words
+          5'd30: word = 51'h094a000000007;  // 542 P = P^F if G & H
+          5'd31: word = 51'h056b3fe200000;  // 543 B = ZERO ADD LINE if G & H & P
           default: word = '0;
         endcase
       end
       5'd17: begin
         case (address[4:0])
-          5'd0 : word = 51'h1000000119afa;  // 544 measure HIGH 0xa over 1 words or go to track_late
-          // edge_q1_measured
-          5'd1 : word = 51'h0908080000000;  // 545 H = 0 if G
-          5'd2 : word = 51'h0908100000002;  // 546 F = P if G
-          5'd3 : word = 51'h2400000000001;  // 547 loop0 = steps
-          // edge_q1_step
-          5'd4 : word = 51'h05488c7e18000;  // 548 LINE = LINE STEP ZERO if G & !H
-          5'd5 : word = 51'h1000000019afa;  // 549 measure HIGH 0xa over 1 words or go to track_late
-          5'd6 : word = 51'h0b48080000007;  // 550 H = P^F if G & !H & !V
-          5'd7 : word = 51'h05489fe200000;  // 551 EDGE1 = ZERO ADD LINE if G & !H
-          5'd8 : word = 51'h200000000224e;  // 552 jump STEPS edge_q1_step
-          5'd9 : word = 51'h054a9fe200000;  // 553 EDGE1 = ZERO ADD LINE if G & H
-          5'd10: word = 51'h05ca9cc100010;  // 554 EDGE1 = EDGE1 ADD 1 if G & !F & H
-          5'd11: word = 51'h200000000000d;  // 555 return
-          // far
-          5'd12: word = 51'h05083fe200000;  // 556 B = ZERO ADD LINE if G
-          5'd13: word = 51'h0908200000000;  // 557 V = 0 if G
-          5'd14: word = 51'h0908080000000;  // 558 H = 0 if G
-          5'd15: word = 51'h100000011daf0;  // 559 measure PARAM 0x0 over 1 words or go to track_late
-          5'd16: word = 51'h0908100000002;  // 560 F = P if G
-          5'd17: word = 51'h2400000000040;  // 561 loop0 = 4
-          // far_step
-          5'd18: word = 51'h05488c4118040;  // 562 LINE = LINE STEP 4 if G & !H
-          5'd19: word = 51'h100000001daf0;  // 563 measure PARAM 0x0 over 1 words or go to track_late
-          5'd20: word = 51'h0b48080000007;  // 564 H = P^F if G & !H & !V
-          5'd21: word = 51'h200000000232e;  // 565 jump STEPS far_step
-          5'd22: word = 51'h0840180000000;  // 566 G = 0 if !H
-          5'd23: word = 51'h210800000239a;  // 567 jump ANY far_refine
-          5'd24: word = 51'h200000000000d;  // 568 return
-          // far_refine
-          5'd25: word = 51'h058c8c4103fc0;  // 569 LINE = LINE ADD -4 if G & F
-          5'd26: word = 51'h05088c4100020;  // 570 LINE = LINE ADD 2 if G
-          5'd27: word = 51'h100000001daf0;  // 571 measure PARAM 0x0 over 1 words or go to track_late
-          5'd28: word = 51'h0908100000002;  // 572 F = P if G
-          5'd29: word = 51'h05088c7e18000;  // 573 LINE = LINE STEP ZERO if G
-          5'd30: word = 51'h100000001daf0;  // 574 measure PARAM 0x0 over 1 words or go to track_late
-          5'd31: word = 51'h05083fe200000;  // 575 B = ZERO ADD LINE if G
+          5'd0 : word = 51'h056a344100004;  // 544 A = LINE ADD sign if G & H & !P
+          5'd1 : word = 51'h2000080002193;  // 545 jump LOOP find_refine
+          5'd2 : word = 51'h200000000000d;  // 546 return
+          // edge_i0
+          5'd3 : word = 51'h0908080000000;  // 547 H = 0 if G
+          5'd4 : word = 51'h0908200000000;  // 548 V = 0 if G
+          5'd5 : word = 51'h0d0800000000c;  // 549 HSRCH 0 if G
+          5'd6 : word = 51'h1000000115f05;  // 550 measure LOW 0x5 over 1 words or go to track_late
+          5'd7 : word = 51'h0908080000009;  // 551 H = Z if G
+          5'd8 : word = 51'h214a00000237a;  // 552 jump ANY edge_i0_garbled
+          // edge_i0_measured
+          5'd9 : word = 51'h0908080000000;  // 553 H = 0 if G
+          5'd10: word = 51'h0908100000002;  // 554 F = P if G
+          5'd11: word = 51'h2400000000001;  // 555 loop0 = steps
+          // edge_i0_step
+          5'd12: word = 51'h05488c7e18000;  // 556 LINE = LINE STEP ZERO if G & !H
+          5'd13: word = 51'h1000000015f05;  // 557 measure LOW 0x5 over 1 words or go to track_late
+          5'd14: word = 51'h0b48080000007;  // 558 H = P^F if G & !H & !V
+          5'd15: word = 51'h054897e200000;  // 559 EDGE0 = ZERO ADD LINE if G & !H
+          5'd16: word = 51'h20000000022ce;  // 560 jump STEPS edge_i0_step
+          5'd17: word = 51'h09ca000000009;  // 561 P = Z if G & H & !F
+          5'd18: word = 51'h0deb00000001c;  // 562 HSRCH 1 if G & H & !F & P
+          5'd19: word = 51'h054a97e200000;  // 563 EDGE0 = ZERO ADD LINE if G & H
+          5'd20: word = 51'h05ca948100010;  // 564 EDGE0 = EDGE0 ADD 1 if G & !F & H
+          5'd21: word = 51'h0d0800000002c;  // 565 HSRCH 2 if G
+          5'd22: word = 51'h200000000000d;  // 566 return
+          // edge_i0_garbled
+          5'd23: word = 51'h0d4a00000001c;  // 567 HSRCH 1 if G & H
+          5'd24: word = 51'h1000000015f05;  // 568 measure LOW 0x5 over 1 words or go to track_late
+          5'd25: word = 51'h2000000002290;  // 569 jump ALWAYS edge_i0_measured
+          // edge_i1
+          5'd26: word = 51'h0908080000000;  // 570 H = 0 if G
+          5'd27: word = 51'h0908200000000;  // 571 V = 0 if G
+          5'd28: word = 51'h0d0800000004c;  // 572 HSRCH 4 if G
+          5'd29: word = 51'h1000000119f05;  // 573 measure HIGH 0x5 over 1 words or go to track_late
+          5'd30: word = 51'h0908080000009;  // 574 H = Z if G
+          5'd31: word = 51'h214a0000024ea;  // 575 jump ANY edge_i1_garbled
           default: word = '0;
         endcase
       end
       5'd18: begin
         case (address[4:0])
-          5'd0 : word = 51'h052939c100010;  // 576 B = B ADD 1 if G & P
-          5'd1 : word = 51'h200000000000d;  // 577 return
-          // fraction
-          5'd2 : word = 51'h04003fc100000;  // 578 B = ZERO ADD 0
-          5'd3 : word = 51'h040039cc1c000;  // 579 B = (B + A if T bit 0) / 2
-          5'd4 : word = 51'h040039cc1c010;  // 580 B = (B + A if T bit 1) / 2
-          5'd5 : word = 51'h040039cc1c020;  // 581 B = (B + A if T bit 2) / 2
-          5'd6 : word = 51'h040039cc1c030;  // 582 B = (B + A if T bit 3) / 2
-          5'd7 : word = 51'h040039cc1c040;  // 583 B = (B + A if T bit 4) / 2
-          5'd8 : word = 51'h040039cc1c050;  // 584 B = (B + A if T bit 5) / 2
-          5'd9 : word = 51'h0400020114060;  // 585  = T BIT 6
-          5'd10: word = 51'h042139cc00000;  // 586 B = B ADD A if P
-          5'd11: word = 51'h200000000000d;  // 587 return
-          // offset
-          5'd12: word = 51'h040047c100000;  // 588 T = ZERO ADD 0
-          5'd13: word = 51'h2400080000070;  // 589 loop1 = 7
-          // offset_bit
-          5'd14: word = 51'h040039ce00000;  // 590 B = B ADD B
-          5'd15: word = 51'h0400421000000;  // 591 T = T ADD T
-          5'd16: word = 51'h040001cc10000;  // 592  = B GE A
-          5'd17: word = 51'h042139cc04000;  // 593 B = B SUB A if P
-          5'd18: word = 51'h0421420100010;  // 594 T = T ADD 1 if P
-          5'd19: word = 51'h20000800024e3;  // 595 jump LOOP offset_bit
-          5'd20: word = 51'h0400420108010;  // 596 T = T AVG 1
-          5'd21: word = 51'h200000000000d;  // 597 return
-          // deskew_offset
-          5'd22: word = 51'h04003c6404000;  // 598 B = LINE SUB EDGE0
-          5'd23: word = 51'h040034e404000;  // 599 A = EDGE1 SUB EDGE0
-          5'd24: word = 51'h040001c10c000;  // 600  = B LT 0
-          5'd25: word = 51'h0c21000000009;  // 601 FAIL 0 if P
-          5'd26: word = 51'h040001cc10000;  // 602  = B GE A
-          5'd27: word = 51'h0c21000000009;  // 603 FAIL 0 if P
-          5'd28: word = 51'h44000000024c0;  // 604 call offset
-          5'd29: word = 51'h0400a7d000000;  // 605 OFFSET = ZERO ADD T
+          // edge_i1_measured
+          5'd0 : word = 51'h0908080000000;  // 576 H = 0 if G
+          5'd1 : word = 51'h0908100000002;  // 577 F = P if G
+          5'd2 : word = 51'h2400000000001;  // 578 loop0 = steps
+          // edge_i1_step
+          5'd3 : word = 51'h05488c7e18000;  // 579 LINE = LINE STEP ZERO if G & !H
+          5'd4 : word = 51'h1000000019f05;  // 580 measure HIGH 0x5 over 1 words or go to track_late
+          5'd5 : word = 51'h0b48080000007;  // 581 H = P^F if G & !H & !V
+          5'd6 : word = 51'h05489fe200000;  // 582 EDGE1 = ZERO ADD LINE if G & !H
+          5'd7 : word = 51'h200000000243e;  // 583 jump STEPS edge_i1_step
+          5'd8 : word = 51'h09ca000000009;  // 584 P = Z if G & H & !F
+          5'd9 : word = 51'h0deb00000005c;  // 585 HSRCH 5 if G & H & !F & P
+          5'd10: word = 51'h054a9fe200000;  // 586 EDGE1 = ZERO ADD LINE if G & H
+          5'd11: word = 51'h05ca9cc100010;  // 587 EDGE1 = EDGE1 ADD 1 if G & !F & H
+          5'd12: word = 51'h0d0800000006c;  // 588 HSRCH 6 if G
+          5'd13: word = 51'h200000000000d;  // 589 return
+          // edge_i1_garbled
+          5'd14: word = 51'h0d4a00000005c;  // 590 HSRCH 5 if G & H
+          5'd15: word = 51'h1000000019f05;  // 591 measure HIGH 0x5 over 1 words or go to track_late
+          5'd16: word = 51'h2000000002400;  // 592 jump ALWAYS edge_i1_measured
+          // edge_q0
+          5'd17: word = 51'h0908080000000;  // 593 H = 0 if G
+          5'd18: word = 51'h0908200000000;  // 594 V = 0 if G
+          5'd19: word = 51'h1000000115f0a;  // 595 measure LOW 0xa over 1 words or go to track_late
+          // edge_q0_measured
+          5'd20: word = 51'h0908080000000;  // 596 H = 0 if G
+          5'd21: word = 51'h0908100000002;  // 597 F = P if G
+          5'd22: word = 51'h2400000000001;  // 598 loop0 = steps
+          // edge_q0_step
+          5'd23: word = 51'h05488c7e18000;  // 599 LINE = LINE STEP ZERO if G & !H
+          5'd24: word = 51'h1000000015f0a;  // 600 measure LOW 0xa over 1 words or go to track_late
+          5'd25: word = 51'h0b48080000007;  // 601 H = P^F if G & !H & !V
+          5'd26: word = 51'h054897e200000;  // 602 EDGE0 = ZERO ADD LINE if G & !H
+          5'd27: word = 51'h200000000257e;  // 603 jump STEPS edge_q0_step
+          5'd28: word = 51'h054a97e200000;  // 604 EDGE0 = ZERO ADD LINE if G & H
+          5'd29: word = 51'h05ca948100010;  // 605 EDGE0 = EDGE0 ADD 1 if G & !F & H
           5'd30: word = 51'h200000000000d;  // 606 return
-          // track_line
-          5'd31: word = 51'h040047e200000;  // 607 T = ZERO ADD LINE
+          // edge_q1
+          5'd31: word = 51'h0908080000000;  // 607 H = 0 if G
           default: word = '0;
         endcase
       end
       5'd19: begin
         case (address[4:0])
-          5'd0 : word = 51'h0400034110010;  // 608  = J GE 1
-          5'd1 : word = 51'h202100000285a;  // 609 jump ANY track_special
-          5'd2 : word = 51'h0800180000001;  // 610 G = 1
-          5'd3 : word = 51'h200000000269b;  // 611 jump QLINE track_q_edges
-          5'd4 : word = 51'h04008fe400000;  // 612 LINE = ZERO ADD EDGE0
-          5'd5 : word = 51'h4400000001e20;  // 613 call edge_i0
-          5'd6 : word = 51'h04008fe600000;  // 614 LINE = ZERO ADD EDGE1
-          5'd7 : word = 51'h4400000001f90;  // 615 call edge_i1
-          5'd8 : word = 51'h20000000026d0;  // 616 jump ALWAYS track_edges_found
-          // track_q_edges
-          5'd9 : word = 51'h04008fe400000;  // 617 LINE = ZERO ADD EDGE0
-          5'd10: word = 51'h4400000002100;  // 618 call edge_q0
-          5'd11: word = 51'h04008fe600000;  // 619 LINE = ZERO ADD EDGE1
-          5'd12: word = 51'h44000000021e0;  // 620 call edge_q1
-          // track_edges_found
-          5'd13: word = 51'h04008fd000000;  // 621 LINE = ZERO ADD T
-          5'd14: word = 51'h0e10000000009;  // 622 FAIL 0 if V
-          5'd15: word = 51'h040034e404000;  // 623 A = EDGE1 SUB EDGE0
-          5'd16: word = 51'h040047e800000;  // 624 T = ZERO ADD OFFSET
-          5'd17: word = 51'h4400000002420;  // 625 call fraction
-          5'd18: word = 51'h040039e400000;  // 626 B = B ADD EDGE0
-          5'd19: word = 51'h050801e20c000;  // 627  = B LT LINE if G
-          5'd20: word = 51'h05298c4103ff0;  // 628 LINE = LINE ADD -1 if G & P
-          5'd21: word = 51'h0508044e0c000;  // 629  = LINE LT B if G
-          5'd22: word = 51'h05298c4100010;  // 630 LINE = LINE ADD 1 if G & P
-          5'd23: word = 51'h0800100000000;  // 631 F = 0
-          5'd24: word = 51'h040004810c060;  // 632  = EDGE0 LT 6
-          5'd25: word = 51'h0821100000001;  // 633 F = 1 if P
-          5'd26: word = 51'h040005810c060;  // 634  = OTHER_EDGE0 LT 6
-          5'd27: word = 51'h0821100000001;  // 635 F = 1 if P
-          5'd28: word = 51'h0800080000000;  // 636 H = 0
-          5'd29: word = 51'h040004c111fa0;  // 637  = EDGE1 GE 506
-          5'd30: word = 51'h08a1080000001;  // 638 H = 1 if P & !F
-          5'd31: word = 51'h040005c111fa0;  // 639  = OTHER_EDGE1 GE 506
+          5'd0 : word = 51'h0908200000000;  // 608 V = 0 if G
+          5'd1 : word = 51'h1000000119f0a;  // 609 measure HIGH 0xa over 1 words or go to track_late
+          // edge_q1_measured
+          5'd2 : word = 51'h0908080000000;  // 610 H = 0 if G
+          5'd3 : word = 51'h0908100000002;  // 611 F = P if G
+          5'd4 : word = 51'h2400000000001;  // 612 loop0 = steps
+          // edge_q1_step
+          5'd5 : word = 51'h05488c7e18000;  // 613 LINE = LINE STEP ZERO if G & !H
+          5'd6 : word = 51'h1000000019f0a;  // 614 measure HIGH 0xa over 1 words or go to track_late
+          5'd7 : word = 51'h0b48080000007;  // 615 H = P^F if G & !H & !V
+          5'd8 : word = 51'h05489fe200000;  // 616 EDGE1 = ZERO ADD LINE if G & !H
+          5'd9 : word = 51'h200000000265e;  // 617 jump STEPS edge_q1_step
+          5'd10: word = 51'h054a9fe200000;  // 618 EDGE1 = ZERO ADD LINE if G & H
+          5'd11: word = 51'h05ca9cc100010;  // 619 EDGE1 = EDGE1 ADD 1 if G & !F & H
+          5'd12: word = 51'h200000000000d;  // 620 return
+          // far
+          5'd13: word = 51'h05083fe200000;  // 621 B = ZERO ADD LINE if G
+          5'd14: word = 51'h0908200000000;  // 622 V = 0 if G
+          5'd15: word = 51'h0908080000000;  // 623 H = 0 if G
+          5'd16: word = 51'h100000011df00;  // 624 measure PARAM 0x0 over 1 words or go to track_late
+          5'd17: word = 51'h0908100000002;  // 625 F = P if G
+          5'd18: word = 51'h2400000000040;  // 626 loop0 = 4
+          // far_step
+          5'd19: word = 51'h05488c4118040;  // 627 LINE = LINE STEP 4 if G & !H
+          5'd20: word = 51'h100000001df00;  // 628 measure PARAM 0x0 over 1 words or go to track_late
+          5'd21: word = 51'h0b48080000007;  // 629 H = P^F if G & !H & !V
+          5'd22: word = 51'h200000000273e;  // 630 jump STEPS far_step
+          5'd23: word = 51'h0840180000000;  // 631 G = 0 if !H
+          5'd24: word = 51'h21080000027aa;  // 632 jump ANY far_refine
+          5'd25: word = 51'h200000000000d;  // 633 return
+          // far_refine
+          5'd26: word = 51'h058c8c4103fc0;  // 634 LINE = LINE ADD -4 if G & F
+          5'd27: word = 51'h05088c4100020;  // 635 LINE = LINE ADD 2 if G
+          5'd28: word = 51'h100000001df00;  // 636 measure PARAM 0x0 over 1 words or go to track_late
+          5'd29: word = 51'h0908100000002;  // 637 F = P if G
+          5'd30: word = 51'h05088c7e18000;  // 638 LINE = LINE STEP ZERO if G
+          5'd31: word = 51'h100000001df00;  // 639 measure PARAM 0x0 over 1 words or go to track_late
           default: word = '0;
         endcase
       end
       5'd20: begin
         case (address[4:0])
-          5'd0 : word = 51'h08a1080000001;  // 640 H = 1 if P & !F
-          5'd1 : word = 51'h04846fc100010;  // 641 J = ZERO ADD 1 if F
-          5'd2 : word = 51'h04426fc100050;  // 642 J = ZERO ADD 5 if H
-          5'd3 : word = 51'h3c00000000000;  // 643 bend
-          5'd4 : word = 51'h200000000000d;  // 644 return
-          // track_special
-          5'd5 : word = 51'h0400034114000;  // 645  = J BIT 0
-          5'd6 : word = 51'h0800180000002;  // 646 G = P
-          5'd7 : word = 51'h2108000002cea;  // 647 jump ANY track_jump
-          5'd8 : word = 51'h20000000028db;  // 648 jump QLINE track_special_q
-          5'd9 : word = 51'h0400034114030;  // 649  = J BIT 3
-          5'd10: word = 51'h0800180000002;  // 650 G = P
-          5'd11: word = 51'h210800000291a;  // 651 jump ANY track_unsure
-          5'd12: word = 51'h2000000002ef0;  // 652 jump ALWAYS track_end
-          // track_special_q
-          5'd13: word = 51'h0400034114040;  // 653  = J BIT 4
-          5'd14: word = 51'h0800180000002;  // 654 G = P
-          5'd15: word = 51'h210800000291a;  // 655 jump ANY track_unsure
-          5'd16: word = 51'h2000000002ef0;  // 656 jump ALWAYS track_end
-          // track_unsure
-          5'd17: word = 51'h0908200000000;  // 657 V = 0 if G
-          5'd18: word = 51'h040034e404000;  // 658 A = EDGE1 SUB EDGE0
-          5'd19: word = 51'h040047e800000;  // 659 T = ZERO ADD OFFSET
-          5'd20: word = 51'h4400000002420;  // 660 call fraction
-          5'd21: word = 51'h05088c8e00000;  // 661 LINE = EDGE0 ADD B if G
-          5'd22: word = 51'h040035ec04000;  // 662 A = OTHER_EDGE1 SUB OTHER_EDGE0
-          5'd23: word = 51'h040047f000000;  // 663 T = ZERO ADD OTHER_OFFSET
-          5'd24: word = 51'h4400000002420;  // 664 call fraction
-          5'd25: word = 51'h0508ad8e00000;  // 665 OTHER = OTHER_EDGE0 ADD B if G
-          5'd26: word = 51'h0508034114020;  // 666  = J BIT 2 if G
-          5'd27: word = 51'h0d28000000005;  // 667 JUP 0 if G & !P
-          5'd28: word = 51'h0d29000000006;  // 668 JDOWN 0 if G & P
-          5'd29: word = 51'h0f18000000009;  // 669 FAIL 0 if G & V
-          5'd30: word = 51'h0a10180000000;  // 670 G = 0 if V
-          5'd31: word = 51'h040047e200000;  // 671 T = ZERO ADD LINE
+          5'd0 : word = 51'h05083fe200000;  // 640 B = ZERO ADD LINE if G
+          5'd1 : word = 51'h052939c100010;  // 641 B = B ADD 1 if G & P
+          5'd2 : word = 51'h200000000000d;  // 642 return
+          // fraction
+          5'd3 : word = 51'h04003fc100000;  // 643 B = ZERO ADD 0
+          5'd4 : word = 51'h040039cc1c000;  // 644 B = (B + A if T bit 0) / 2
+          5'd5 : word = 51'h040039cc1c010;  // 645 B = (B + A if T bit 1) / 2
+          5'd6 : word = 51'h040039cc1c020;  // 646 B = (B + A if T bit 2) / 2
+          5'd7 : word = 51'h040039cc1c030;  // 647 B = (B + A if T bit 3) / 2
+          5'd8 : word = 51'h040039cc1c040;  // 648 B = (B + A if T bit 4) / 2
+          5'd9 : word = 51'h040039cc1c050;  // 649 B = (B + A if T bit 5) / 2
+          5'd10: word = 51'h040039cc1c060;  // 650 B = (B + A if T bit 6) / 2
+          5'd11: word = 51'h040039cc1c070;  // 651 B = (B + A if T bit 7) / 2
+          5'd12: word = 51'h0400020114080;  // 652  = T BIT 8
+          5'd13: word = 51'h042139cc00000;  // 653 B = B ADD A if P
+          5'd14: word = 51'h200000000000d;  // 654 return
+          // offset
+          5'd15: word = 51'h040047c100000;  // 655 T = ZERO ADD 0
+          5'd16: word = 51'h2400080000080;  // 656 loop1 = 8
+          // offset_bit
+          5'd17: word = 51'h0400698e04000;  // 657 J = A SUB B
+          5'd18: word = 51'h0400421000000;  // 658 T = T ADD T
+          5'd19: word = 51'h040001da10000;  // 659  = B GE J
+          5'd20: word = 51'h042139da04000;  // 660 B = B SUB J if P
+          5'd21: word = 51'h0421420100010;  // 661 T = T ADD 1 if P
+          5'd22: word = 51'h042039ce00000;  // 662 B = B ADD B if !P
+          5'd23: word = 51'h2000080002913;  // 663 jump LOOP offset_bit
+          5'd24: word = 51'h040007ce0c000;  // 664  = ZERO LT B
+          5'd25: word = 51'h0421420100010;  // 665 T = T ADD 1 if P
+          5'd26: word = 51'h200000000000d;  // 666 return
+          // deskew_offset
+          5'd27: word = 51'h04003fe200000;  // 667 B = ZERO ADD LINE
+          5'd28: word = 51'h040039ce00000;  // 668 B = B ADD B
+          5'd29: word = 51'h040039ce00000;  // 669 B = B ADD B
+          5'd30: word = 51'h040039da04000;  // 670 B = B SUB J
+          5'd31: word = 51'h0400319a04000;  // 671 A = A SUB J
           default: word = '0;
         endcase
       end
       5'd21: begin
         case (address[4:0])
-          5'd0 : word = 51'h0908100000001;  // 672 F = 1 if G
-          5'd1 : word = 51'h1000080106caf;  // 673 measure ERR 0xf over 1 words or go to track_unchecked
-          5'd2 : word = 51'h0908100000002;  // 674 F = P if G
-          5'd3 : word = 51'h0d8c000000003;  // 675 QTOG 0 if G & F
-          5'd4 : word = 51'h218c000002c2a;  // 676 jump ANY track_recheck
-          // track_settle
-          5'd5 : word = 51'h0400034114020;  // 677  = J BIT 2
-          5'd6 : word = 51'h05288fe600000;  // 678 LINE = ZERO ADD EDGE1 if G & !P
-          5'd7 : word = 51'h05298fe400000;  // 679 LINE = ZERO ADD EDGE0 if G & P
-          5'd8 : word = 51'h44000000022c0;  // 680 call far
-          5'd9 : word = 51'h04008fd000000;  // 681 LINE = ZERO ADD T
-          5'd10: word = 51'h2000000002adb;  // 682 jump QLINE track_unsure_q
-          5'd11: word = 51'h0400034114030;  // 683  = J BIT 3
-          5'd12: word = 51'h2000000002ae0;  // 684 jump ALWAYS track_unsure_lanes
-          // track_unsure_q
-          5'd13: word = 51'h0400034114040;  // 685  = J BIT 4
-          // track_unsure_lanes
-          5'd14: word = 51'h0800180000002;  // 686 G = P
-          5'd15: word = 51'h0f18000000009;  // 687 FAIL 0 if G & V
-          5'd16: word = 51'h0a10180000000;  // 688 G = 0 if V
-          5'd17: word = 51'h0508034114020;  // 689  = J BIT 2 if G
-          5'd18: word = 51'h05289fce00000;  // 690 EDGE1 = ZERO ADD B if G & !P
-          5'd19: word = 51'h052997ce00000;  // 691 EDGE0 = ZERO ADD B if G & P
-          5'd20: word = 51'h05086b4103f00;  // 692 J = J ADD -16 if G
-          5'd21: word = 51'h05086b4100003;  // 693 J = J ADD line if G
-          5'd22: word = 51'h050803410c080;  // 694  = J LT 8 if G
-          5'd23: word = 51'h05296fc100000;  // 695 J = ZERO ADD 0 if G & P
-          5'd24: word = 51'h040034e404000;  // 696 A = EDGE1 SUB EDGE0
-          5'd25: word = 51'h040047e800000;  // 697 T = ZERO ADD OFFSET
-          5'd26: word = 51'h4400000002420;  // 698 call fraction
-          5'd27: word = 51'h040039e400000;  // 699 B = B ADD EDGE0
-          5'd28: word = 51'h050801e20c000;  // 700  = B LT LINE if G
-          5'd29: word = 51'h05298c4103ff0;  // 701 LINE = LINE ADD -1 if G & P
-          5'd30: word = 51'h0508044e0c000;  // 702  = LINE LT B if G
-          5'd31: word = 51'h05298c4100010;  // 703 LINE = LINE ADD 1 if G & P
+          5'd0 : word = 51'h040001c10c000;  // 672  = B LT 0
+          5'd1 : word = 51'h0c21000000009;  // 673 FAIL 0 if P
+          5'd2 : word = 51'h040001cc10000;  // 674  = B GE A
+          5'd3 : word = 51'h0c21000000009;  // 675 FAIL 0 if P
+          5'd4 : word = 51'h44000000028f0;  // 676 call offset
+          5'd5 : word = 51'h0400a7d000000;  // 677 OFFSET = ZERO ADD T
+          5'd6 : word = 51'h200000000000d;  // 678 return
+          // track_line
+          5'd7 : word = 51'h040047e200000;  // 679 T = ZERO ADD LINE
+          5'd8 : word = 51'h0400034110010;  // 680  = J GE 1
+          5'd9 : word = 51'h2021000002cda;  // 681 jump ANY track_special
+          5'd10: word = 51'h0800180000001;  // 682 G = 1
+          5'd11: word = 51'h2000000002b1b;  // 683 jump QLINE track_q_edges
+          5'd12: word = 51'h04008fe400000;  // 684 LINE = ZERO ADD EDGE0
+          5'd13: word = 51'h4400000002230;  // 685 call edge_i0
+          5'd14: word = 51'h04008fe600000;  // 686 LINE = ZERO ADD EDGE1
+          5'd15: word = 51'h44000000023a0;  // 687 call edge_i1
+          5'd16: word = 51'h2000000002b50;  // 688 jump ALWAYS track_edges_found
+          // track_q_edges
+          5'd17: word = 51'h04008fe400000;  // 689 LINE = ZERO ADD EDGE0
+          5'd18: word = 51'h4400000002510;  // 690 call edge_q0
+          5'd19: word = 51'h04008fe600000;  // 691 LINE = ZERO ADD EDGE1
+          5'd20: word = 51'h44000000025f0;  // 692 call edge_q1
+          // track_edges_found
+          5'd21: word = 51'h04008fd000000;  // 693 LINE = ZERO ADD T
+          5'd22: word = 51'h0e10000000009;  // 694 FAIL 0 if V
+          5'd23: word = 51'h040034e404000;  // 695 A = EDGE1 SUB EDGE0
+          5'd24: word = 51'h040047e800000;  // 696 T = ZERO ADD OFFSET
+          5'd25: word = 51'h4400000002830;  // 697 call fraction
+          5'd26: word = 51'h040039e400000;  // 698 B = B ADD EDGE0
+          5'd27: word = 51'h050801e20c000;  // 699  = B LT LINE if G
+          5'd28: word = 51'h05298c4103ff0;  // 700 LINE = LINE ADD -1 if G & P
+          5'd29: word = 51'h0508044e0c000;  // 701  = LINE LT B if G
+          5'd30: word = 51'h05298c4100010;  // 702 LINE = LINE ADD 1 if G & P
+          5'd31: word = 51'h0800100000000;  // 703 F = 0
           default: word = '0;
         endcase
       end
       5'd22: begin
         case (address[4:0])
-          5'd0 : word = 51'h3c00000000000;  // 704 bend
-          5'd1 : word = 51'h200000000000d;  // 705 return
-          // track_recheck
-          5'd2 : word = 51'h1000080006caf;  // 706 measure ERR 0xf over 1 words or go to track_unchecked
-          5'd3 : word = 51'h098c100000002;  // 707 F = P if G & F
-          5'd4 : word = 51'h0d8c000000003;  // 708 QTOG 0 if G & F
-          5'd5 : word = 51'h218c000002c7a;  // 709 jump ANY track_recheck_back
-          5'd6 : word = 51'h2000000002a50;  // 710 jump ALWAYS track_settle
-          // track_recheck_back
-          5'd7 : word = 51'h1000080006caf;  // 711 measure ERR 0xf over 1 words or go to track_unchecked
-          5'd8 : word = 51'h0dad000000009;  // 712 FAIL 0 if G & F & P
-          5'd9 : word = 51'h2000000002a50;  // 713 jump ALWAYS track_settle
-          // track_unchecked
-          5'd10: word = 51'h0d8c000000009;  // 714 FAIL 0 if G & F
-          5'd11: word = 51'h04006fc100000;  // 715 J = ZERO ADD 0
-          5'd12: word = 51'h3c00000000000;  // 716 bend
-          5'd13: word = 51'h200000000000d;  // 717 return
-          // track_jump
-          5'd14: word = 51'h050834e404000;  // 718 A = EDGE1 SUB EDGE0 if G
-          5'd15: word = 51'h0508034114020;  // 719  = J BIT 2 if G
-          5'd16: word = 51'h05288ccc00000;  // 720 LINE = EDGE1 ADD A if G & !P
-          5'd17: word = 51'h05298c8c04000;  // 721 LINE = EDGE0 SUB A if G & P
-          5'd18: word = 51'h2000000002d4b;  // 722 jump QLINE track_jump_far
-          5'd19: word = 51'h0d0800000000b;  // 723 ETOG 0 if G
-          // track_jump_far
-          5'd20: word = 51'h44000000022c0;  // 724 call far
-          5'd21: word = 51'h04008fd000000;  // 725 LINE = ZERO ADD T
-          5'd22: word = 51'h0400034114000;  // 726  = J BIT 0
-          5'd23: word = 51'h0800180000002;  // 727 G = P
-          5'd24: word = 51'h2000000002dab;  // 728 jump QLINE track_jump_found
-          5'd25: word = 51'h0d0800000000b;  // 729 ETOG 0 if G
-          // track_jump_found
-          5'd26: word = 51'h0f18000000009;  // 730 FAIL 0 if G & V
-          5'd27: word = 51'h0a10180000000;  // 731 G = 0 if V
-          5'd28: word = 51'h0508034114020;  // 732  = J BIT 2 if G
-          5'd29: word = 51'h0908080000002;  // 733 H = P if G
-          5'd30: word = 51'h0908100000003;  // 734 F = !P if G
-          5'd31: word = 51'h058c41e604000;  // 735 T = B SUB EDGE1 if G & F
+          5'd0 : word = 51'h040004810c060;  // 704  = EDGE0 LT 6
+          5'd1 : word = 51'h0821100000001;  // 705 F = 1 if P
+          5'd2 : word = 51'h040005810c060;  // 706  = OTHER_EDGE0 LT 6
+          5'd3 : word = 51'h0821100000001;  // 707 F = 1 if P
+          5'd4 : word = 51'h0800080000000;  // 708 H = 0
+          5'd5 : word = 51'h040004c111fa0;  // 709  = EDGE1 GE 506
+          5'd6 : word = 51'h08a1080000001;  // 710 H = 1 if P & !F
+          5'd7 : word = 51'h040005c111fa0;  // 711  = OTHER_EDGE1 GE 506
+          5'd8 : word = 51'h08a1080000001;  // 712 H = 1 if P & !F
+          5'd9 : word = 51'h04846fc100010;  // 713 J = ZERO ADD 1 if F
+          5'd10: word = 51'h04426fc100050;  // 714 J = ZERO ADD 5 if H
+          5'd11: word = 51'h3c00000000000;  // 715 bend
+          5'd12: word = 51'h200000000000d;  // 716 return
+          // track_special
+          5'd13: word = 51'h0400034114000;  // 717  = J BIT 0
+          5'd14: word = 51'h0800180000002;  // 718 G = P
+          5'd15: word = 51'h210800000316a;  // 719 jump ANY track_jump
+          5'd16: word = 51'h2000000002d5b;  // 720 jump QLINE track_special_q
+          5'd17: word = 51'h0400034114030;  // 721  = J BIT 3
+          5'd18: word = 51'h0800180000002;  // 722 G = P
+          5'd19: word = 51'h2108000002d9a;  // 723 jump ANY track_unsure
+          5'd20: word = 51'h2000000003370;  // 724 jump ALWAYS track_end
+          // track_special_q
+          5'd21: word = 51'h0400034114040;  // 725  = J BIT 4
+          5'd22: word = 51'h0800180000002;  // 726 G = P
+          5'd23: word = 51'h2108000002d9a;  // 727 jump ANY track_unsure
+          5'd24: word = 51'h2000000003370;  // 728 jump ALWAYS track_end
+          // track_unsure
+          5'd25: word = 51'h0908200000000;  // 729 V = 0 if G
+          5'd26: word = 51'h040034e404000;  // 730 A = EDGE1 SUB EDGE0
+          5'd27: word = 51'h040047e800000;  // 731 T = ZERO ADD OFFSET
+          5'd28: word = 51'h4400000002830;  // 732 call fraction
+          5'd29: word = 51'h05088c8e00000;  // 733 LINE = EDGE0 ADD B if G
+          5'd30: word = 51'h040035ec04000;  // 734 A = OTHER_EDGE1 SUB OTHER_EDGE0
+          5'd31: word = 51'h040047f000000;  // 735 T = ZERO ADD OTHER_OFFSET
           default: word = '0;
         endcase
       end
       5'd23: begin
         case (address[4:0])
-          5'd0 : word = 51'h054a448e04000;  // 736 T = EDGE0 SUB B if G & H
-          5'd1 : word = 51'h0508420c04000;  // 737 T = T SUB A if G
-          5'd2 : word = 51'h058c97e600000;  // 738 EDGE0 = ZERO ADD EDGE1 if G & F
-          5'd3 : word = 51'h058c9fce00000;  // 739 EDGE1 = ZERO ADD B if G & F
-          5'd4 : word = 51'h054a9fe400000;  // 740 EDGE1 = ZERO ADD EDGE0 if G & H
-          5'd5 : word = 51'h054a97ce00000;  // 741 EDGE0 = ZERO ADD B if G & H
-          5'd6 : word = 51'h050835ec04000;  // 742 A = OTHER_EDGE1 SUB OTHER_EDGE0 if G
-          5'd7 : word = 51'h0508319000000;  // 743 A = A ADD T if G
-          5'd8 : word = 51'h058cb7ee00000;  // 744 OTHER_EDGE0 = ZERO ADD OTHER_EDGE1 if G & F
-          5'd9 : word = 51'h058cbdcc00000;  // 745 OTHER_EDGE1 = OTHER_EDGE1 ADD A if G & F
-          5'd10: word = 51'h054abfec00000;  // 746 OTHER_EDGE1 = ZERO ADD OTHER_EDGE0 if G & H
-          5'd11: word = 51'h054ab58c04000;  // 747 OTHER_EDGE0 = OTHER_EDGE0 SUB A if G & H
-          5'd12: word = 51'h058c6fc100080;  // 748 J = ZERO ADD 8 if G & F
-          5'd13: word = 51'h054a6fc1000c0;  // 749 J = ZERO ADD 12 if G & H
-          5'd14: word = 51'h05086b4100003;  // 750 J = J ADD line if G
+          5'd0 : word = 51'h4400000002830;  // 736 call fraction
+          5'd1 : word = 51'h0508ad8e00000;  // 737 OTHER = OTHER_EDGE0 ADD B if G
+          5'd2 : word = 51'h0508034114020;  // 738  = J BIT 2 if G
+          5'd3 : word = 51'h0d28000000005;  // 739 JUP 0 if G & !P
+          5'd4 : word = 51'h0d29000000006;  // 740 JDOWN 0 if G & P
+          5'd5 : word = 51'h0f18000000009;  // 741 FAIL 0 if G & V
+          5'd6 : word = 51'h0a10180000000;  // 742 G = 0 if V
+          5'd7 : word = 51'h040047e200000;  // 743 T = ZERO ADD LINE
+          5'd8 : word = 51'h0908100000001;  // 744 F = 1 if G
+          5'd9 : word = 51'h100008010712f;  // 745 measure ERR 0xf over 1 words or go to track_unchecked
+          5'd10: word = 51'h0908100000002;  // 746 F = P if G
+          5'd11: word = 51'h0d8c000000003;  // 747 QTOG 0 if G & F
+          5'd12: word = 51'h218c0000030aa;  // 748 jump ANY track_recheck
+          // track_settle
+          5'd13: word = 51'h0400034114020;  // 749  = J BIT 2
+          5'd14: word = 51'h05288fe600000;  // 750 LINE = ZERO ADD EDGE1 if G & !P
+          5'd15: word = 51'h05298fe400000;  // 751 LINE = ZERO ADD EDGE0 if G & P
+          5'd16: word = 51'h44000000026d0;  // 752 call far
+          5'd17: word = 51'h04008fd000000;  // 753 LINE = ZERO ADD T
+          5'd18: word = 51'h2000000002f5b;  // 754 jump QLINE track_unsure_q
+          5'd19: word = 51'h0400034114030;  // 755  = J BIT 3
+          5'd20: word = 51'h2000000002f60;  // 756 jump ALWAYS track_unsure_lanes
+          // track_unsure_q
+          5'd21: word = 51'h0400034114040;  // 757  = J BIT 4
+          // track_unsure_lanes
+          5'd22: word = 51'h0800180000002;  // 758 G = P
+          5'd23: word = 51'h0f18000000009;  // 759 FAIL 0 if G & V
+          5'd24: word = 51'h0a10180000000;  // 760 G = 0 if V
+          5'd25: word = 51'h0508034114020;  // 761  = J BIT 2 if G
+          5'd26: word = 51'h05289fce00000;  // 762 EDGE1 = ZERO ADD B if G & !P
+          5'd27: word = 51'h052997ce00000;  // 763 EDGE0 = ZERO ADD B if G & P
+          5'd28: word = 51'h05086b4103f00;  // 764 J = J ADD -16 if G
+          5'd29: word = 51'h05086b4100003;  // 765 J = J ADD line if G
+          5'd30: word = 51'h050803410c080;  // 766  = J LT 8 if G
+          5'd31: word = 51'h05296fc100000;  // 767 J = ZERO ADD 0 if G & P
+          default: word = '0;
+        endcase
+      end
+      5'd24: begin
+        case (address[4:0])
+          5'd0 : word = 51'h040034e404000;  // 768 A = EDGE1 SUB EDGE0
+          5'd1 : word = 51'h040047e800000;  // 769 T = ZERO ADD OFFSET
+          5'd2 : word = 51'h4400000002830;  // 770 call fraction
+          5'd3 : word = 51'h040039e400000;  // 771 B = B ADD EDGE0
+          5'd4 : word = 51'h050801e20c000;  // 772  = B LT LINE if G
+          5'd5 : word = 51'h05298c4103ff0;  // 773 LINE = LINE ADD -1 if G & P
+          5'd6 : word = 51'h0508044e0c000;  // 774  = LINE LT B if G
+          5'd7 : word = 51'h05298c4100010;  // 775 LINE = LINE ADD 1 if G & P
+          5'd8 : word = 51'h3c00000000000;  // 776 bend
+          5'd9 : word = 51'h200000000000d;  // 777 return
+          // track_recheck
+          5'd10: word = 51'h100008000712f;  // 778 measure ERR 0xf over 1 words or go to track_unchecked
+          5'd11: word = 51'h098c100000002;  // 779 F = P if G & F
+          5'd12: word = 51'h0d8c000000003;  // 780 QTOG 0 if G & F
+          5'd13: word = 51'h218c0000030fa;  // 781 jump ANY track_recheck_back
+          5'd14: word = 51'h2000000002ed0;  // 782 jump ALWAYS track_settle
+          // track_recheck_back
+          5'd15: word = 51'h100008000712f;  // 783 measure ERR 0xf over 1 words or go to track_unchecked
+          5'd16: word = 51'h0dad000000009;  // 784 FAIL 0 if G & F & P
+          5'd17: word = 51'h2000000002ed0;  // 785 jump ALWAYS track_settle
+          // track_unchecked
+          5'd18: word = 51'h0d8c000000009;  // 786 FAIL 0 if G & F
+          5'd19: word = 51'h04006fc100000;  // 787 J = ZERO ADD 0
+          5'd20: word = 51'h3c00000000000;  // 788 bend
+          5'd21: word = 51'h200000000000d;  // 789 return
+          // track_jump
+          5'd22: word = 51'h050834e404000;  // 790 A = EDGE1 SUB EDGE0 if G
+          5'd23: word = 51'h0508034114020;  // 791  = J BIT 2 if G
+          5'd24: word = 51'h05288ccc00000;  // 792 LINE = EDGE1 ADD A if G & !P
+          5'd25: word = 51'h05298c8c04000;  // 793 LINE = EDGE0 SUB A if G & P
+          5'd26: word = 51'h20000000031cb;  // 794 jump QLINE track_jump_far
+          5'd27: word = 51'h0d0800000000b;  // 795 ETOG 0 if G
+          // track_jump_far
+          5'd28: word = 51'h44000000026d0;  // 796 call far
+          5'd29: word = 51'h04008fd000000;  // 797 LINE = ZERO ADD T
+          5'd30: word = 51'h0400034114000;  // 798  = J BIT 0
+          5'd31: word = 51'h0800180000002;  // 799 G = P
+          default: word = '0;
+        endcase
+      end
+      5'd25: begin
+        case (address[4:0])
+          5'd0 : word = 51'h200000000322b;  // 800 jump QLINE track_jump_found
+          5'd1 : word = 51'h0d0800000000b;  // 801 ETOG 0 if G
+          // track_jump_found
+          5'd2 : word = 51'h0f18000000009;  // 802 FAIL 0 if G & V
+          5'd3 : word = 51'h0a10180000000;  // 803 G = 0 if V
+          5'd4 : word = 51'h0508034114020;  // 804  = J BIT 2 if G
+          5'd5 : word = 51'h0908080000002;  // 805 H = P if G
+          5'd6 : word = 51'h0908100000003;  // 806 F = !P if G
+          5'd7 : word = 51'h058c41e604000;  // 807 T = B SUB EDGE1 if G & F
+          5'd8 : word = 51'h054a448e04000;  // 808 T = EDGE0 SUB B if G & H
+          5'd9 : word = 51'h0508420c04000;  // 809 T = T SUB A if G
+          5'd10: word = 51'h058c97e600000;  // 810 EDGE0 = ZERO ADD EDGE1 if G & F
+          5'd11: word = 51'h058c9fce00000;  // 811 EDGE1 = ZERO ADD B if G & F
+          5'd12: word = 51'h054a9fe400000;  // 812 EDGE1 = ZERO ADD EDGE0 if G & H
+          5'd13: word = 51'h054a97ce00000;  // 813 EDGE0 = ZERO ADD B if G & H
+          5'd14: word = 51'h050835ec04000;  // 814 A = OTHER_EDGE1 SUB OTHER_EDGE0 if G
+          5'd15: word = 51'h0508319000000;  // 815 A = A ADD T if G
+          5'd16: word = 51'h058cb7ee00000;  // 816 OTHER_EDGE0 = ZERO ADD OTHER_EDGE1 if G & F
+          5'd17: word = 51'h058cbdcc00000;  // 817 OTHER_EDGE1 = OTHER_EDGE1 ADD A if G & F
+          5'd18: word = 51'h054abfec00000;  // 818 OTHER_EDGE1 = ZERO ADD OTHER_EDGE0 if G & H
+          5'd19: word = 51'h054ab58c04000;  // 819 OTHER_EDGE0 = OTHER_EDGE0 SUB A if G & H
+          5'd20: word = 51'h058c6fc100080;  // 820 J = ZERO ADD 8 if G & F
+          5'd21: word = 51'h054a6fc1000c0;  // 821 J = ZERO ADD 12 if G & H
+          5'd22: word = 51'h05086b4100003;  // 822 J = J ADD line if G
           // track_end
-          5'd15: word = 51'h3c00000000000;  // 751 bend
-          5'd16: word = 51'h200000000000d;  // 752 return
+          5'd23: word = 51'h3c00000000000;  // 823 bend
+          5'd24: word = 51'h200000000000d;  // 824 return
           default: word = '0;
         endcase
       end

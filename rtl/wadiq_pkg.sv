@@ -15,11 +15,12 @@ package wadiq_pkg;
   // ---------------------------------------------------------------------------
   // Tracking and training defaults (register reset values)
   // ---------------------------------------------------------------------------
-  // Fractions of a UI are held in 1/64 UI and scaled by each lane's own
-  // codes per UI. Some of these constants are read only by microcode.py and
-  // by the model, so they are exempt from the unused-parameter check.
+  // Fractions of a UI are held in 1/256 UI, finer than a code up to 256
+  // codes per UI, and scaled by each lane's own codes per UI. Some of these
+  // constants are read only by microcode.py and by the model, so they are
+  // exempt from the unused-parameter check.
   /* verilator lint_off UNUSEDPARAM */
-  localparam int UI_FRACTION_BITS   = 6;
+  localparam int UI_FRACTION_BITS   = 8;
   localparam int TRIM_LIMIT_64THS   = 16;     // 0.25 UI
   localparam int TRACK_INTERVAL     = 4096;   // words from one burst slot to the next
   localparam int BURST_WORDS        = 64;     // PRBS-7 words in a burst

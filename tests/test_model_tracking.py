@@ -50,10 +50,11 @@ def twin(table, front):
 
 
 def test_centre_code_truncates():
-    assert tracking.centre_code(100, 300, 32) == 200
-    assert tracking.centre_code(100, 301, 32) == 200
-    assert tracking.centre_code(100, 303, 33) == 204        # 33 x 203 / 64 = 104.67
-    assert tracking.centre_code(300, 500, -32) == 200
+    assert tracking.FRACTION == 256
+    assert tracking.centre_code(100, 300, 128) == 200
+    assert tracking.centre_code(100, 301, 128) == 200
+    assert tracking.centre_code(100, 303, 133) == 205       # 133 x 203 / 256 = 105.46
+    assert tracking.centre_code(300, 500, -128) == 200
 
 
 def test_edge_search():
@@ -123,7 +124,7 @@ def test_deskew_keeps_two_edges_and_an_offset(table, twin):
         code, low, high, offset = lane.line(line)
         assert low <= code < high
         assert 0.9 * centring.codes_per_ui(table) < high - low < 1.1 * centring.codes_per_ui(table)
-        assert abs(tracking.centre_code(low, high, offset) - code) <= 2
+        assert tracking.centre_code(low, high, offset) == code
 
 
 def test_burst_steps_toward_the_centre(table, twin):
@@ -180,8 +181,8 @@ def test_jump_moves_both_lines_one_ui(table, front):
 
 def test_small_drift_is_tracked(table, front):
     """A ramp of 10 mV and 10 K from the table's corner moves the clock path
-    by about 30 ps; tracking holds each sampler within the offset's 1/64 UI
-    and a step of where deskew put it."""
+    by about 30 ps; tracking holds each sampler within a few codes of where
+    deskew put it."""
     corner = (table.corner.vdd, table.corner.temp)
     result = tracking.run_ramp(table, front, corner, (corner[0] - 0.01, corner[1] + 10.0), bursts=200)
     assert result.failed_burst is None and result.lost_edges == 0

@@ -202,7 +202,7 @@ port is labelled on metal in the top cell. The cell is 423.31 um by
 The checks below run in every CI run. `signoff run signoff/delay_pair.toml`
 runs the kit's KLayout DRC deck and Magic and Netgen's LVS, and
 `make klayout_lvs` runs the kit's KLayout LVS deck. Both compare the layout
-with the schematic less its estimated wire capacitors (`make lvs_netlist`).
+with the cell files of the pair, which hold devices only (`make lvs_netlist`).
 
 | Check | Result |
 |---|---|
@@ -255,11 +255,16 @@ The extracted lines are not monotonic: the step from code 255 to 256 loses
 about 1 ps, because the large load groups weigh about 4 % more a cell than
 the small ones (design note 9.6). A layout of identical cells mended that at
 typical, but at slow the full code no longer passed the clock (design note
-9.7), so this layout stays. The lane of `signoff/wadiq.toml` still
-simulates the schematic delay pair: on the extracted pair it met the eye at
-slow (0 errors in 523 bits, 383.6 mV by 0.9788 UI), but the tracking has too
-little margin on the extracted pair's model (design note 9.13,
-`eye_extracted` in `signoff/pending`).
+9.7), so this layout stays.
+
+Every bench of `signoff/wadiq.toml` simulates the extracted pair: the lane,
+its characterisation and the model tables, the clock path and the decks of
+the pair's own rows. The cell files hold devices only, and the estimated
+wire loads live in `spice/delay_pair_wires.sp`, which only the schematic
+view reads (`benches/delay.toml`, the crossed corners and the retimer's
+benches). On the extracted pair the characterisation follows each edge node
+by node (design note 9.16), and the logic needed two mends that the new
+tables exposed (design notes 8.8 and 8.9).
 
 ## 3. Set-up and use
 
@@ -290,7 +295,7 @@ runs `make check` and prints the CPU time of the run and the pending list.
 | `make klayout_lvs` | The kit's KLayout LVS deck on the drawn delay pair. It fails unless the netlists match, and `make check` runs it. |
 | `make extracted` | Magic's capacitance extraction of the delay pair through `signoff extract`, with parallel fingers merged into the netlist that the benches simulate. |
 | `make layout_plot` | The layout plot of section 2.6. |
-| `make lvs_netlist` | The delay pair's schematic less its estimated wire capacitors, the reference of both LVS runs. |
+| `make lvs_netlist` | Joins the delay pair's cell files into the reference of both LVS runs, and writes the schematic view with the estimated wire loads of `spice/delay_pair_wires.sp`. |
 | `make delaypair_extracted` | The 10 ps sweep of `make delaypair` on the extracted delay pair, the row of `signoff/delay_pair.toml`, about 50 CPU minutes a corner. |
 
 `python -m wadiq.train --plots` trains the logic on the typical table and
