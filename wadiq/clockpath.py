@@ -33,16 +33,17 @@ REFERENCE_LANE   = 7
 
 # Each code set is measured over a window of whole periods. The next set's
 # codes switch 3.5 UI after a window ends, once the last ph3 edge of the
-# window is out. At slow the ph0 edges stay disturbed for about 2.5 ns
-# after a switch of 100 codes (18 ps on the second edge, 0.3 ps on the
-# third), so the next window opens three periods after the last one ends.
+# window is out. Each code line carries about 1 pF through its 1 kohm
+# driver, and on the extracted pair at fast the ph0 edges after a switch
+# came 17, 26, 20, 4.1 and 0.9 ps early, so the next window opens five
+# periods after the last one ends. The logic waits longer than that.
 # The clock lanes' references sink about 2 mV with an 8 ns time constant
 # once the clock runs (amplifier kickback into the DAC's capacitor), so a
 # window at 7 to 10 ns reads the duty error about 1.3 ps and the I/Q error
 # 0.5 ps below their settled values at typical.
 WARM_UP          = START + 4 * PERIOD
 MEASURED_PERIODS = 2
-SETTLE_PERIODS   = 3
+SETTLE_PERIODS   = 5
 SWITCH_LAG       = 3.5 * UI
 TAIL             = 4 * UI
 
