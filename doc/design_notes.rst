@@ -560,6 +560,8 @@ says otherwise.
    cells in the netlist, failed two lanes of the drift ramp's Q check. At
    slow process and -40 C a deck of the whole pair also needs the 1 pS
    shunt of the crossed-corner decks for its operating point.
+   The pair went into the lane once these were mended (notes 8.8 to 8.10,
+   9.15 to 9.17), and the lane at slow met the eye rows on it.
 
 9.14 Coupling between code lines
    Neighbouring code lines couple about 93 fF a pair over the cell's length,
@@ -591,3 +593,13 @@ says otherwise.
    phase, each node's first edge after the one before, and a hop longer
    than a period marks that edge lost. The run has 4 ns of tail, so the
    full code's edge arrives inside it at slow.
+
+9.17 Clock path windows after a code switch
+   On the extracted pair at fast the clock path bench stopped with ph0
+   edges 4.1 ps off one period in its second window. Each code line carries
+   about 1 pF (the switch gates, the decaps and 114 to 288 fF of wiring)
+   through its 1 kohm driver, and after the switch between the two code
+   sets the ph0 edges came 17, 26, 20, 4.1 and 0.9 ps early. The second
+   window opened three periods after the first one ended, on the fourth of
+   those edges. It now opens five periods after, which the logic's 12
+   clk320 cycles of settling after a code change cover many times over.

@@ -671,9 +671,9 @@ listed below.
 -----------
 
 The results below are those of the logic bench in the sign-off run of the
-CI run recorded in the README (section 2.5), on the committed model tables.
-The bench took 43.9 CPU s in all. Training words count from die B's reset
-release to trained.
+CI run of commit a7a7847 recorded in the README (section 2.5), on the
+committed model tables. The bench took 65.8 CPU s in all. Training words
+count from die B's reset release to trained.
 
 .. list-table::
    :header-rows: 1
@@ -687,7 +687,7 @@ release to trained.
    * - reset_outputs
      - pass
      -
-     - 0.4
+     - 0.2
      -
    * - registers_out_of_range
      - pass
@@ -696,57 +696,57 @@ release to trained.
      -
    * - train_typical
      - pass
-     - 4714
-     - 2.4
+     - 5192
+     - 3.5
      -
    * - train_slow
      - pass
-     - 4258
-     - 2.3
+     - 5220
+     - 4.6
      -
    * - train_fast
      - pass
-     - 4978
-     - 2.6
+     - 5852
+     - 4.1
      -
    * - iq_late_lane_slow
      - pass
-     - 4578
-     - 2.4
+     - 5280
+     - 4.3
      -
    * - iq_late_lane_fast
      - pass
-     - 5438
-     - 2.7
+     - 6200
+     - 4.1
      -
    * - phase_sweep_fast
      - pass
-     - 5568
-     - 2.8
+     - 6182
+     - 4.9
      -
    * - late_receiver
      - pass
-     - 4708
-     - 5.8
+     - 5196
+     - 9.5
      -
    * - reference_failure
      - pass
-     - 4606
-     - 2.5
+     - 5132
+     - 4.3
      -
    * - tracking_ramp
      - pass
-     - 5716
-     - 16.8
+     - 8054
+     - 24.7
      -
 
-train_typical runs at least 5254 words (21016 clk320 cycles) in 3.6 CPU s,
-about 171 us a cycle for both dies and the model.
+train_typical runs at least 5192 words (20768 clk320 cycles) in 3.5 CPU s,
+about 169 us a cycle for both dies and the model.
 
 Every case passes. In tracking_ramp the largest ph1 - ph0 error at the end
-of the ramp is 3.05 ps against an allowance of 3.58 ps (two code steps at
-fast), where Q held at its trained code distance would have been up to
-13.1 ps out.
+of the ramp is 3.48 ps (lane 0) against an allowance of 3.95 ps (two code
+steps at fast), where Q held at its trained code distance would have been up
+to 12.3 ps out.
 
 The error at the end of the ramp is the I/Q error that training leaves plus
 what tracking adds. With the training of commit b8526e5 the bench passed the

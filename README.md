@@ -52,16 +52,16 @@ at 16 lanes.
 ## 2. Results
 
 The figures below come from the sign-off run inside one `.ci/run` on a clean
-clone of commit e2c508e (`signoff run signoff/wadiq.toml`, section 2.5),
+clone of commit a7a7847 (`signoff run signoff/wadiq.toml`, section 2.5),
 which ended SIGNOFF OPEN with every failure on the pending list.
-Transistor figures come from the schematic, because the lane still
-simulates the schematic delay pair (section 2.6).
+Transistor figures come from the blocks' schematics with the delay pair as
+drawn and extracted (section 2.6).
 Model figures come from the Python model of `model/`, whose parameters the
 same bench characterised from the blocks at the same corner. The logic's
-figures come from Icarus and have no corner. The delay-pair figures come
-from `signoff sim benches/delay.toml delaypair`, the command of
-`make delaypair`, run once at each corner on the same circuits, outside CI
-because it is too costly (section 2.5).
+figures come from Icarus and have no corner. The deskew figures come from
+the delaypair bench on the extracted pair in the CI run of commit 8557bdb,
+whose layout is unchanged since. That sweep runs outside CI because it is
+too costly (section 2.5), so its rows stand in `signoff/pending`.
 
 ### 2.1 Specification rows
 
@@ -72,29 +72,31 @@ dash marks a corner that the row does not name.
 
 | Row | Source | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| PRBS-7 errors, trained codes, neighbours switching | schematic | 0 | 0 | 0 | 0 |
-| PRBS-7 bits compared | schematic | at least 508 | 522 | 523 | 521 |
-| Eye height at the pad (mV) | schematic | at least 200 | - | 383.9 | - |
-| Eye width at the pad (UI) | schematic | at least 0.65 (0.72 stretch) | - | 0.9788 | - |
-| Energy per bit, clock lanes over 16 (pJ/b) | schematic | at most 12 | 5.046 | - | - |
-| Eye width, model against transistors, worse of pad and rx_amp output (%) | model and schematic | at most 20 | 1.18 | 1.94 | 0.71 |
-| I/Q error after calibration (ps) | schematic | at most 12 | 0.25 | 1.65 | 0.95 |
-| Duty-cycle error of the sampling phases (ps) | schematic | at most 12 (stretch) | 3.04 | 7.50 | 5.75 |
-| Clock-path drift, codes frozen at typical (ps) | schematic and model | none | 0 | 716.8 | -449.4 |
-| Deskew range of each line (UI) | schematic, `make delaypair` | at least 1.0 | 2.832 | 3.462 | 2.435 |
-| Largest deskew step (ps) | schematic, `make delaypair` | at most 16 | 2.71 | 3.24 | 2.54 |
-| Deskew steps that add no delay | schematic, `make delaypair` | 0 | 0 | 0 | 0 |
-| Offset of rx_amp and sampler, 3 sigma of 30 samples (mV) | schematic | within 25 | 9.17 | - | - |
-| Tracking skew through the ramp (ps) | model | at most 20 | 19.09 | 18.53 | 16.36 |
-| Drift through the ramp, codes frozen (ps) | model | none | 536.1 | 739.7 | 511.7 |
-| Bathtub margin at an estimated 1e-12, 2 ps rms jitter (UI) | model | at least 0.2 (0.25 stretch) | 0.4166 | 0.4091 | 0.4221 |
+| PRBS-7 errors, trained codes, neighbours switching | transistors | 0 | 0 | 0 | 0 |
+| PRBS-7 bits compared | transistors | at least 508 | 522 | 523 | 521 |
+| Eye height at the pad (mV) | transistors | at least 200 | - | 383.6 | - |
+| Eye width at the pad (UI) | transistors | at least 0.65 (0.72 stretch) | - | 0.9788 | - |
+| Energy per bit, clock lanes over 16 (pJ/b) | transistors | at most 12 | 5.094 | - | - |
+| Eye width, model against transistors, worse of pad and rx_amp output (%) | model and transistors | at most 20 | 1.17 | 1.93 | 0.72 |
+| I/Q error after calibration (ps) | transistors | at most 12 | 0.87 | 2.30 | 2.09 |
+| Duty-cycle error of the sampling phases (ps) | transistors | at most 12 (stretch) | 2.69 | 7.35 | 3.86 |
+| Clock-path drift, codes frozen at typical (ps) | transistors and model | none | 0 | 731.7 | -459.3 |
+| Deskew range of each line (UI) | extracted pair, run of 8557bdb | at least 1.0 | 3.048 | 3.813 | 2.584 |
+| Largest deskew step (ps) | extracted pair, run of 8557bdb | at most 16 | 7.33 | 10.88 | 6.11 |
+| Deskew steps that add no delay | extracted pair, run of 8557bdb | 0 | 2 | 13 | 2 |
+| Offset of rx_amp and sampler, 3 sigma of 30 samples (mV) | transistors | within 25 | -10.56 to 9.17 | - | - |
+| Tracking skew through the ramp (ps) | model | at most 20 | 10.84 | 10.98 | 18.00 |
+| Drift through the ramp, codes frozen (ps) | model | none | 637.8 | 713.7 | 511.0 |
+| Bathtub margin at an estimated 1e-12, 2 ps rms jitter (UI) | model | at least 0.2 (0.25 stretch) | 0.4152 | 0.3963 | 0.4187 |
 | Logic bench failures, passed cases | Icarus | 0, at least 5 | 0, 11 | - | - |
 | Logic outputs unknown after reset | Icarus | 0 | 0 | - | - |
 | Setup and hold slack, route violations | flow | | not built | | |
 
-The energy at typical comes from 6.88 mW in the transmit data lane, 4.80 mW
-in the receive data lane with its delay pair, and 13.58 mW and 6.24 mW in the
-transmit and receive sides of the two clock lanes, shared over 16 lanes. The
+The energy at typical comes from 6.88 mW in the transmit data lane, 4.93 mW
+in the receive data lane with its delay pair, and 13.58 mW and 6.23 mW in the
+transmit and receive sides of the two clock lanes, shared over 16 lanes.
+Of the rows with a figure, only the deskew monotonic row is missed (design
+note 9.6). The
 bathtub and tracking rows are estimates of the model, with 2 ps rms random
 jitter, rx_amp's characterised input-referred noise and a 25 mV sampler
 offset of the worse sign. The frozen drift is how far ph0
@@ -110,9 +112,9 @@ model's own centring calculates codes as a cross-check, shown beside them.
 
 | Corner | Reference | Clock references I/Q | I code | Q code | edge_sel | Calculated (ref, clock refs, I, Q) |
 |---|---|---|---|---|---|---|
-| typical | 19 | 21/21 | 313 | 313 | 0 | 20, 20/20, 313, 313 |
-| slow | 19 | 19/19 | 201 | 201 | 0 | 19, 20/20, 201, 202 |
-| fast | 19 | 21/21 | 343 | 343 | 0 | 20, 21/21, 344, 344 |
+| typical | 19 | 21/21 | 311 | 311 | 0 | 20, 21/21, 312, 312 |
+| slow | 19 | 20/20 | 202 | 202 | 0 | 19, 20/20, 203, 203 |
+| fast | 19 | 21/21 | 344 | 344 | 0 | 20, 21/21, 345, 345 |
 
 The training trace below shows lane 7's codes and the clock references
 against word time, from die B's reset release to trained
@@ -128,14 +130,14 @@ hot rows run at a locked corner with the crossing's supply and temperature.
 
 | Own row | Limit | typical | slow | fast |
 |---|---|---|---|---|
-| Delay range in the lane's clock path (UI) | at least 2.25 at fast | - | - | 2.434 |
-| Delay range at slow, 1.14 V, -40 C (UI) | at least 2.25 | - | 2.309 | - |
+| Delay range in the lane's clock path (UI) | at least 2.25 at fast | - | - | 2.585 |
+| Delay range at slow, 1.14 V, -40 C (UI) | at least 2.25 | - | 2.574 | - |
 | Least setup of the retimer hand-off (ps) | at least 200 | 344.2 | 329.2 | 355.9 |
 | Least hold of the retimer hand-off (ps) | at least 200 | 334.9 | 319.1 | 334.9 |
 | Wrong retimer bytes over the sweep | 0 | 0 | 0 | 0 |
 | Retimer setup and hold at slow, 1.14 V, -40 C (ps) | at least 200 | - | 322.3, 322.4 | - |
-| Offset at fast, 1.14 V, 125 C, 3 sigma of 30 samples (mV) | within 25 | - | - | 16.18 |
-| phase_buffer skew at fast, 1.14 V, 125 C (ps) | within 3 | - | - | 2.18 |
+| Offset at fast, 1.14 V, 125 C, 3 sigma of 30 samples (mV) | within 25 | - | - | -18.96 to 16.18 |
+| phase_buffer skew at fast, 1.14 V, 125 C (ps) | within 3 | - | - | 2.56 |
 | ref_dac DNL, worst of 30 samples (LSB) | at most 0.5 | 0.19 | 0.25 | 0.28 |
 | ref_dac steps that do not raise the reference | 0 | 0 | 0 | 0 |
 
@@ -164,29 +166,31 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 
 ### 2.5 CPU time
 
-The `.ci/run` on a clean clone of commit e2c508e took 26.4 minutes of wall
-time on 8 cores, beside other work on the same machine, and printed 90 min
-15 s of user and 46 s of system time for all its children (91.0 CPU
-minutes), so a 2-core machine needs at least 46 minutes. The sign-off run
-starts one bench at a time, with its corners side by side. Each command
-bench prints its own CPU time, which is listed below. The deck benches, the
-layout checks and the faults' reruns print none, so their share is the rest
-of the total.
+The `.ci/run` on a clean clone of commit a7a7847 took 23.9 minutes of wall
+time on 8 cores and printed 99 min 33 s of user and 44 s of system time for
+all its children (100.3 CPU minutes), so a 2-core machine needs at least 50
+minutes. The sign-off run starts one bench at a time, with its corners side
+by side. Each command bench prints its own CPU time, which is listed below.
+The deck benches, the layout checks and the faults' reruns print none, so
+their share is the rest of the total.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `lane`: characterisation, training and 67 bytes on transistors | 16.6 min | 14.8 min | 18.7 min |
-| `clockpath` | 3.2 min | 4.0 min | 4.1 min |
-| `model` | 2.6 min | 2.4 min | 2.2 min |
-| `retimer` (and the cold rows at slow) | 2.2 min | 2.0 min | 2.5 min |
+| `lane`: characterisation, training and 67 bytes on transistors | 18.4 min | 16.7 min | 19.7 min |
+| `clockpath` | 3.7 min | 4.7 min | 5.0 min |
+| `model` | 2.9 min | 2.8 min | 2.5 min |
+| `retimer` (and the cold rows at slow) | 2.2 min | 1.9 min (2.1 min cold) | 2.6 min |
 | `logic`, no corner | 1.1 min | | |
-| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 14.6 min in all | | |
+| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 14.1 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 | `make delaypair_extracted`, outside CI (CI run of commit 8557bdb, beside other runs) | 49.6 min | 47.8 min | 50.8 min |
 
-The lane bench meets its 20-minute budget at every corner. The delay-pair
-sweep costs seven to ten times its 5-minute budget (design notes 6.8 and
-9.11), so it runs outside CI on both views, and its rows stay pending.
+The lane bench meets its 20-minute budget at every corner on the extracted
+pair. Its characterisation took 151 to 155 CPU s in this run and 93 to
+99 CPU s in a run of the lane bench alone on the same commit's circuits, so
+the times carry some of the machine's other load. The delay-pair sweep costs
+seven to ten times its 5-minute budget (design notes 6.8 and 9.11), so it
+runs outside CI on both views, and its rows stay pending.
 
 ### 2.6 Layout of the delay pair
 
@@ -263,8 +267,11 @@ the pair's own rows. The cell files hold devices only, and the estimated
 wire loads live in `spice/delay_pair_wires.sp`, which only the schematic
 view reads (`benches/delay.toml`, the crossed corners and the retimer's
 benches). On the extracted pair the characterisation follows each edge node
-by node (design note 9.16), and the logic needed two mends that the new
-tables exposed (design notes 8.8 and 8.9).
+by node (design note 9.16), the logic needed three mends that the new
+tables exposed (design notes 8.8 to 8.10), and the clock path bench waits
+longer after a code switch (design note 9.17). The lane's eye at slow moved
+from 383.9 mV by 0.9788 UI on the schematic pair (CI run of commit e2c508e)
+to 383.6 mV by 0.9788 UI on the extracted one (CI run of commit a7a7847).
 
 ## 3. Set-up and use
 
