@@ -3,9 +3,9 @@ delay line edges, range and power
 * tb_delay_line.sp  line I of the delay pair: edges, range and power at three codes
 * =============================================================================
 * The pair is simulated as drawn (extracted) in the sign-off configuration, so
-* the deck drives the whole pair and probes line I's output (out_i) inside it. Line Q
-* runs at code 0 one UI behind, as in the lane. The 1 pS shunt on every node
-* gives the slow corner in the cold an operating point.
+* the deck drives the whole pair and probes line I's output (out_i) inside it.
+* Line Q runs at code 0 one UI behind, as in the lane. The 1 pS shunt on every
+* node gives the slow corner in the cold an operating point.
 
 .option rshunt=1e12
 

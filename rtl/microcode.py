@@ -576,6 +576,16 @@ def step_to_centre(p, lanes):
     p.alu("ADD", "LINE", "LINE", imm=1, when=f"{lanes} & P")
 
 
+def range_bound(p, register, upper, base=256, slack=False, when=""):
+    """register = base -/+ CPU/2, the lower or upper end of the half UI of
+    codes around base, widened by CPU/32 with slack."""
+    operation = "ADD" if upper else "SUB"
+    p.set(register, base, when=when)
+    p.alu(operation, register, register, "CPU", shift=1, when=when)
+    if slack:
+        p.alu(operation, register, register, "CPU", shift=5, when=when)
+
+
 def deskew_edges(p, line, mask, edge0, edge1, q_line, saved):
     """The line finds the left edges of its own window below and above its
     code, each the lowest clean code above errors, measured as in tracking
@@ -775,13 +785,11 @@ def program():
     p.copy("U", "B")
     p.alu("ADD", "T", "WI", "CPU", shift=1)
     for _ in range(2):
-        p.set("S", 256)
-        p.alu("SUB", "S", "S", "CPU", shift=1)
+        range_bound(p, "S", upper=False)
         p.alu("LT", "", "T", "S")
         p.alu("ADD", "T", "T", "CPU", when="P")
     for _ in range(2):
-        p.set("S", 257)
-        p.alu("ADD", "S", "S", "CPU", shift=1)
+        range_bound(p, "S", upper=True, base=257)
         p.alu("GE", "", "T", "S")
         p.alu("SUB", "T", "T", "CPU", when="P")
     p.copy("WI", "U")
@@ -875,13 +883,11 @@ def program():
     p.flag("G", "P", when="G")
     p.flag("H", 0)
     p.alu("AVG", "A", "I", "Q", when="G")
-    p.set("B", 256)
-    p.alu("SUB", "B", "B", "CPU", shift=1)
+    range_bound(p, "B", upper=False)
     p.alu("LT", "", "A", "B", when="G")
     p.alu("ADD", "T", "T", "CPU", when="G & P")
     p.flag("H", 1, when="G & P")
-    p.set("B", 256)
-    p.alu("ADD", "B", "B", "CPU", shift=1)
+    range_bound(p, "B", upper=True)
     p.alu("GE", "", "A", "B", when="G")
     p.alu("SUB", "T", "T", "CPU", when="G & P")
     p.flag("H", 1, when="G & P")
@@ -966,15 +972,11 @@ def program():
     p.loop(2, 2)
     p.label("deskew_middle")
     p.alu("ADD", "A", "T", "S", shift=1)
-    p.set("B", 256)
-    p.alu("SUB", "B", "B", "CPU", shift=1)
-    p.alu("SUB", "B", "B", "CPU", shift=5)
+    range_bound(p, "B", upper=False, slack=True)
     p.alu("LT", "", "A", "B")
     p.alu("ADD", "T", "T", "CPU", when="P")
     p.alu("ADD", "A", "T", "S", shift=1)
-    p.set("B", 256)
-    p.alu("ADD", "B", "B", "CPU", shift=1)
-    p.alu("ADD", "B", "B", "CPU", shift=5)
+    range_bound(p, "B", upper=True, slack=True)
     p.alu("GE", "", "A", "B")
     p.alu("SUB", "T", "T", "CPU", when="P")
     p.jump("deskew_middle", "LOOP", counter=2)

@@ -345,7 +345,9 @@ def test_an_edge_swallowed_in_the_line_costs_that_edge_alone():
     launches = ch.rising_launch(np.arange(10))
     turn = np.delete(launches + 0.6e-9, 3)              # the fourth edge dies before the turn
     out = np.delete(launches + 1.2e-9, 3)
-    delays = ch.hop_delays(launches, [launches + 0.3e-9, turn, out], ch.PERIOD, "delay_line", "delay")
+    times = ch.hop_arrivals(launches, [launches + 0.3e-9, turn, out], ch.PERIOD, "delay_line", "delay")
+    assert np.isnan(times[3, 1:]).all() and not np.isnan(times[3, 0])
+    delays = times[:, -1] - launches
     assert np.isnan(delays[3])
     assert np.allclose(np.delete(delays, 3), 1.2e-9, rtol=0, atol=1e-15)
     # pairing by count would have shifted every later edge by a period

@@ -92,26 +92,25 @@ def paired_delays(launches, arrivals, block, figure):
     return delays
 
 
-def hop_delays(launches, chain, bound, block, figure):
-    """Delay from each launch edge to the last node of a chain, each node's
-    edge taken as its first after the node before. Every hop takes less than
-    bound, so an edge that a node swallowed shows as a hop longer than bound
-    and gives NaN for its launch, where pairing by count would shift every
-    later edge by one period."""
+def hop_arrivals(launches, chain, bound, block, figure):
+    """Time of each launch edge at every node of a chain (a row a launch),
+    each node's edge taken as its first after the node before. Every hop
+    takes less than bound, so an edge that a node swallowed shows as a hop
+    longer than bound and leaves NaN from that node on, where pairing by
+    count would shift every later edge by one period."""
     chain = [np.asarray(edges, dtype=float) for edges in chain]
     if not chain or any(edges.size == 0 for edges in chain):
         fail(block, figure, "no edge arrived")
-    delays = []
-    for launch in np.asarray(launches, dtype=float):
+    launches = np.asarray(launches, dtype=float)
+    arrivals = np.full((launches.size, len(chain)), np.nan)
+    for row, launch in enumerate(launches):
         time = launch
-        for edges in chain:
+        for column, edges in enumerate(chain):
             later = edges[edges > time]
             if later.size == 0 or later[0] - time > bound:
-                time = np.nan
                 break
-            time = later[0]
-        delays.append(time - launch)
-    return np.array(delays)
+            time = arrivals[row, column] = later[0]
+    return arrivals
 
 
 def latest_before(grid_start, grid_step, times):
@@ -901,8 +900,10 @@ def window_delays(line, launches, hops, arrivals, block):
     changed and that the new code had settled when its edge was launched.
     Edges are followed node by node (hops, then the phase output), so a
     pulse that the full code swallows on its way in costs that edge alone."""
-    delays = hop_delays(launches, hops + [arrivals], PERIOD, block, "delay")
-    through = hop_delays(launches, hops, PERIOD, block, "delay to the last loaded node")
+    launches = np.asarray(launches, dtype=float)
+    times = hop_arrivals(launches, hops + [arrivals], PERIOD, block, "delay")
+    delays = times[:, -1] - launches
+    through = times[:, -2] - launches
     result = []
     for index, (code, measured, before) in enumerate(LINES[line]):
         if measured >= delays.size or np.isnan(delays[measured]):
