@@ -671,8 +671,8 @@ listed below.
 -----------
 
 The results below are those of the logic bench in the sign-off run of the
-CI run of commit a7a7847 recorded in the README (section 2.5), on the
-committed model tables. The bench took 65.8 CPU s in all. Training words
+CI run of commit b5d1d03 recorded in the README (section 2.5), on the
+committed model tables. The bench took 72.8 CPU s in all. Training words
 count from die B's reset release to trained.
 
 .. list-table::
@@ -697,51 +697,51 @@ count from die B's reset release to trained.
    * - train_typical
      - pass
      - 5192
-     - 3.5
+     - 4.1
      -
    * - train_slow
      - pass
      - 5220
-     - 4.6
+     - 3.3
      -
    * - train_fast
      - pass
      - 5852
-     - 4.1
+     - 4.0
      -
    * - iq_late_lane_slow
      - pass
      - 5280
-     - 4.3
+     - 3.9
      -
    * - iq_late_lane_fast
      - pass
      - 6200
-     - 4.1
+     - 4.7
      -
    * - phase_sweep_fast
      - pass
      - 6182
-     - 4.9
+     - 5.0
      -
    * - late_receiver
      - pass
      - 5196
-     - 9.5
+     - 9.7
      -
    * - reference_failure
      - pass
      - 5132
-     - 4.3
+     - 4.6
      -
    * - tracking_ramp
      - pass
      - 8054
-     - 24.7
+     - 31.9
      -
 
-train_typical runs at least 5192 words (20768 clk320 cycles) in 3.5 CPU s,
-about 169 us a cycle for both dies and the model.
+train_typical runs at least 5192 words (20768 clk320 cycles) in 4.1 CPU s,
+about 197 us a cycle for both dies and the model.
 
 Every case passes. In tracking_ramp the largest ph1 - ph0 error at the end
 of the ramp is 3.48 ps (lane 0) against an allowance of 3.95 ps (two code

@@ -52,7 +52,7 @@ at 16 lanes.
 ## 2. Results
 
 The figures below come from the sign-off run inside one `.ci/run` on a clean
-clone of commit a7a7847 (`signoff run signoff/wadiq.toml`, section 2.5),
+clone of commit b5d1d03 (`signoff run signoff/wadiq.toml`, section 2.5),
 which ended SIGNOFF OPEN with every failure on the pending list.
 Transistor figures come from the blocks' schematics with the delay pair as
 drawn and extracted (section 2.6).
@@ -72,19 +72,19 @@ dash marks a corner that the row does not name.
 
 | Row | Source | Limit | typical | slow | fast |
 |---|---|---|---|---|---|
-| PRBS-7 errors, trained codes, neighbours switching | transistors | 0 | 0 | 0 | 0 |
-| PRBS-7 bits compared | transistors | at least 508 | 522 | 523 | 521 |
-| Eye height at the pad (mV) | transistors | at least 200 | - | 383.6 | - |
-| Eye width at the pad (UI) | transistors | at least 0.65 (0.72 stretch) | - | 0.9788 | - |
-| Energy per bit, clock lanes over 16 (pJ/b) | transistors | at most 12 | 5.094 | - | - |
-| Eye width, model against transistors, worse of pad and rx_amp output (%) | model and transistors | at most 20 | 1.17 | 1.93 | 0.72 |
-| I/Q error after calibration (ps) | transistors | at most 12 | 0.87 | 2.30 | 2.09 |
-| Duty-cycle error of the sampling phases (ps) | transistors | at most 12 (stretch) | 2.69 | 7.35 | 3.86 |
-| Clock-path drift, codes frozen at typical (ps) | transistors and model | none | 0 | 731.7 | -459.3 |
+| PRBS-7 errors, trained codes, neighbours switching | schematic, extracted pair | 0 | 0 | 0 | 0 |
+| PRBS-7 bits compared | schematic, extracted pair | at least 508 | 522 | 523 | 521 |
+| Eye height at the pad (mV) | schematic, extracted pair | at least 200 | - | 383.6 | - |
+| Eye width at the pad (UI) | schematic, extracted pair | at least 0.65 (0.72 stretch) | - | 0.9788 | - |
+| Energy per bit, clock lanes over 16 (pJ/b) | schematic, extracted pair | at most 12 | 5.094 | - | - |
+| Eye width, model against transistors, worse of pad and rx_amp output (%) | model against schematic, extracted pair | at most 20 | 1.17 | 1.93 | 0.72 |
+| I/Q error after calibration (ps) | schematic, extracted pair | at most 12 | 0.87 | 2.30 | 2.09 |
+| Duty-cycle error of the sampling phases (ps) | schematic, extracted pair | at most 12 (stretch) | 2.69 | 7.35 | 3.86 |
+| Clock-path drift, codes frozen at typical (ps) | schematic, extracted pair, and model | none | 0 | 731.7 | -459.3 |
 | Deskew range of each line (UI) | extracted pair, run of 8557bdb | at least 1.0 | 3.048 | 3.813 | 2.584 |
 | Largest deskew step (ps) | extracted pair, run of 8557bdb | at most 16 | 7.33 | 10.88 | 6.11 |
 | Deskew steps that add no delay | extracted pair, run of 8557bdb | 0 | 2 | 13 | 2 |
-| Offset of rx_amp and sampler, 3 sigma of 30 samples (mV) | transistors | within 25 | -10.56 to 9.17 | - | - |
+| Offset of rx_amp and sampler, 3 sigma of 30 samples (mV) | schematic, extracted pair | within 25 | -10.56 to 9.17 | - | - |
 | Tracking skew through the ramp (ps) | model | at most 20 | 10.84 | 10.98 | 18.00 |
 | Drift through the ramp, codes frozen (ps) | model | none | 637.8 | 713.7 | 511.0 |
 | Bathtub margin at an estimated 1e-12, 2 ps rms jitter (UI) | model | at least 0.2 (0.25 stretch) | 0.4152 | 0.3963 | 0.4187 |
@@ -127,6 +127,8 @@ against word time, from die B's reset release to trained
 The configuration adds rows of its own for faults found in the design
 reviews and at the crossed corners (`doc/crossed_corners.rst`). The cold and
 hot rows run at a locked corner with the crossing's supply and temperature.
+The figures come from the same run. The delay-range and phase_buffer rows
+simulate the extracted pair, and the others blocks that are schematic only.
 
 | Own row | Limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -166,9 +168,9 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 
 ### 2.5 CPU time
 
-The `.ci/run` on a clean clone of commit a7a7847 took 23.9 minutes of wall
-time on 8 cores and printed 99 min 33 s of user and 44 s of system time for
-all its children (100.3 CPU minutes), so a 2-core machine needs at least 50
+The `.ci/run` on a clean clone of commit b5d1d03 took 21.1 minutes of wall
+time on 8 cores and printed 87 min 56 s of user and 42 s of system time for
+all its children (88.6 CPU minutes), so a 2-core machine needs at least 45
 minutes. The sign-off run starts one bench at a time, with its corners side
 by side. Each command bench prints its own CPU time, which is listed below.
 The deck benches, the layout checks and the faults' reruns print none, so
@@ -176,19 +178,20 @@ their share is the rest of the total.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `lane`: characterisation, training and 67 bytes on transistors | 18.4 min | 16.7 min | 19.7 min |
-| `clockpath` | 3.7 min | 4.7 min | 5.0 min |
-| `model` | 2.9 min | 2.8 min | 2.5 min |
-| `retimer` (and the cold rows at slow) | 2.2 min | 1.9 min (2.1 min cold) | 2.6 min |
-| `logic`, no corner | 1.1 min | | |
-| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 14.1 min in all | | |
+| `lane`: characterisation, training and 67 bytes on transistors | 15.2 min | 13.9 min | 16.9 min |
+| `clockpath` | 3.5 min | 4.3 min | 4.6 min |
+| `model` | 2.5 min | 2.5 min | 2.5 min |
+| `retimer` (and the cold rows at slow) | 2.4 min | 2.0 min (1.9 min cold) | 2.2 min |
+| `logic`, no corner | 1.2 min | | |
+| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 13.0 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 | `make delaypair_extracted`, outside CI (CI run of commit 8557bdb, beside other runs) | 49.6 min | 47.8 min | 50.8 min |
 
 The lane bench meets its 20-minute budget at every corner on the extracted
-pair. Its characterisation took 151 to 155 CPU s in this run and 93 to
-99 CPU s in a run of the lane bench alone on the same commit's circuits, so
-the times carry some of the machine's other load. The delay-pair sweep costs
+pair. Its characterisation took 134 to 148 CPU s in this run, 151 to
+155 CPU s in the CI run of commit a7a7847 on the same circuits, and 93 to
+99 CPU s in a run of the lane bench alone, so the times carry some of the
+machine's other load. The delay-pair sweep costs
 seven to ten times its 5-minute budget (design notes 6.8 and 9.11), so it
 runs outside CI on both views, and its rows stay pending.
 
@@ -271,7 +274,7 @@ by node (design note 9.16), the logic needed three mends that the new
 tables exposed (design notes 8.8 to 8.10), and the clock path bench waits
 longer after a code switch (design note 9.17). The lane's eye at slow moved
 from 383.9 mV by 0.9788 UI on the schematic pair (CI run of commit e2c508e)
-to 383.6 mV by 0.9788 UI on the extracted one (CI run of commit a7a7847).
+to 383.6 mV by 0.9788 UI on the extracted one (CI run of commit b5d1d03).
 
 ## 3. Set-up and use
 
