@@ -204,6 +204,13 @@ section 3 gives the figures of the runs made so far.
        one (design note 3.9), which was fixed in the sampler.
      - Own rows ``retimer_setup``, ``retimer_hold`` and ``retimer_bytes`` at
        three corners.
+   * - TR-5
+     - At slow, tx_retimer drops bits when clk320 arrives a few hundred ps
+       off ph0, and no document placed clk320.
+     - serious
+     - README section 1 states clk320's phase at lane_tx. A hand-off
+       tolerating clock-tree latency is open.
+     - Pending item ``tx_handoff``.
 
 2. Second review
 ================

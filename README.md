@@ -34,7 +34,11 @@ delay pair (both delay lines and the phase buffer) is drawn by
 `layout/delay_pair.py` and signed off as drawn and extracted in
 `signoff/delay_pair.toml`, and every bench of the lane simulates its
 extracted netlist (section 2.6). The channel (`benches/channel.sp`) is a
-testbench model, not IP.
+testbench model, not IP. clk320 must rise with ph0 at the lane_tx pins, and
+the bytes must change about 200 ps after clk320, which is the phase at which
+every bench runs the transmit lane. tx_retimer selects its last two flops
+with clk320 retimed on ph2, so a clk320 a few hundred ps early or late makes
+it drop bits at the slow corner.
 
 The port logic (`rtl/`, top `wadiq_port`, described in `doc/logic.rst`) runs
 on clk320 with an 80 MHz word strobe. It serialises and deserialises 32-bit
@@ -306,7 +310,7 @@ runs `make check` and prints the CPU time of the run and the pending list.
 | `make extracted` | Magic's capacitance extraction of the delay pair through `signoff extract`, with parallel fingers merged into the netlist that the benches simulate. |
 | `make layout_plot` | The layout plot of section 2.6. |
 | `make lvs_netlist` | Joins the delay pair's cell files into the reference of both LVS runs, and writes the schematic view with the estimated wire loads of `spice/delay_pair_wires.sp`. |
-| `make delaypair_extracted` | The 10 ps sweep of `make delaypair` on the extracted delay pair, the row of `signoff/delay_pair.toml`, about 50 CPU minutes a corner. |
+| `make delaypair_extracted` | The 10 ps sweep of `make delaypair` on the extracted delay pair, about 50 CPU minutes a corner. It also measures the range that the row of `signoff/delay_pair.toml` judges, which has no bench in CI yet and stands in `signoff/pending`. |
 
 `python -m wadiq.train --plots` trains the logic on the typical table and
 writes the training-trace plot.
