@@ -36,9 +36,8 @@ delay pair (both delay lines and the phase buffer) is drawn by
 extracted netlist (section 2.6). The channel (`benches/channel.sp`) is a
 testbench model, not IP. clk320 must rise with ph0 at the lane_tx pins, and
 the bytes must change about 200 ps after clk320, which is the phase at which
-every bench runs the transmit lane. tx_retimer selects its last two flops
-with clk320 retimed on ph2, so a clk320 a few hundred ps early or late makes
-it drop bits at the slow corner.
+every bench runs the transmit lane. A clk320 a few hundred ps early or late
+makes tx_retimer drop bits at the slow corner.
 
 The port logic (`rtl/`, top `wadiq_port`, described in `doc/logic.rst`) runs
 on clk320 with an 80 MHz word strobe. It serialises and deserialises 32-bit
