@@ -55,8 +55,9 @@ at 16 lanes.
 ## 2. Results
 
 The figures below come from the sign-off run inside one `.ci/run` on a clean
-clone of commit b5d1d03 (`signoff run signoff/wadiq.toml`, section 2.5),
-which ended SIGNOFF OPEN with every failure on the pending list.
+clone of commit aef3071 (`signoff run signoff/wadiq.toml`, section 2.5),
+which ended SIGNOFF OPEN with every failure on the pending list. The CI
+runs of commits b5d1d03 and cc41bfb gave the same figures.
 Transistor figures come from the blocks' schematics with the delay pair as
 drawn and extracted (section 2.6).
 Model figures come from the Python model of `model/`, whose parameters the
@@ -171,9 +172,9 @@ peak, and two switching neighbours give 21 mV of far-end crosstalk.
 
 ### 2.5 CPU time
 
-The `.ci/run` on a clean clone of commit b5d1d03 took 21.1 minutes of wall
-time on 8 cores and printed 87 min 56 s of user and 42 s of system time for
-all its children (88.6 CPU minutes), so a 2-core machine needs at least 45
+The `.ci/run` on a clean clone of commit aef3071 took 27.1 minutes of wall
+time on 8 cores and printed 111 min 24 s of user and 46 s of system time for
+all its children (112.2 CPU minutes), so a 2-core machine needs at least 56
 minutes. The sign-off run starts one bench at a time, with its corners side
 by side. Each command bench prints its own CPU time, which is listed below.
 The deck benches, the layout checks and the faults' reruns print none, so
@@ -181,20 +182,20 @@ their share is the rest of the total.
 
 | Bench | typical | slow | fast |
 |---|---|---|---|
-| `lane`: characterisation, training and 67 bytes on transistors | 15.2 min | 13.9 min | 16.9 min |
-| `clockpath` | 3.5 min | 4.3 min | 4.6 min |
-| `model` | 2.5 min | 2.5 min | 2.5 min |
-| `retimer` (and the cold rows at slow) | 2.4 min | 2.0 min (1.9 min cold) | 2.2 min |
-| `logic`, no corner | 1.2 min | | |
-| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 13.0 min in all | | |
+| `lane`: characterisation, training and 67 bytes on transistors | 19.5 min | 17.5 min | 20.9 min |
+| `clockpath` | 4.3 min | 5.3 min | 5.7 min |
+| `model` | 3.2 min | 3.3 min | 3.2 min |
+| `retimer` (and the cold rows at slow) | 2.6 min | 2.5 min (2.5 min cold) | 3.0 min |
+| `logic`, no corner | 1.9 min | | |
+| Tests, lint, layout and its checks, decks (`offset`, `ref_dac_dnl`, `delay_line`, `phase_buffer`) and the faults' reruns | 16.8 min in all | | |
 | `make delaypair`, outside CI | 37.9 min | 36.2 min | 40.3 min |
 | `make delaypair_extracted`, outside CI (CI run of commit 8557bdb, beside other runs) | 49.6 min | 47.8 min | 50.8 min |
 
-The lane bench meets its 20-minute budget at every corner on the extracted
-pair. Its characterisation took 134 to 148 CPU s in this run, 151 to
-155 CPU s in the CI run of commit a7a7847 on the same circuits, and 93 to
-99 CPU s in a run of the lane bench alone, so the times carry some of the
-machine's other load. The delay-pair sweep costs
+The lane bench misses its 20-minute budget at fast in this run. The same
+circuits took 15.2, 13.9 and 16.9 CPU minutes at typical, slow and fast in
+the CI run of commit b5d1d03 and 21.0, 18.7 and 22.9 in that of commit
+cc41bfb, so its CPU time moves by about a third between machines, and the
+budget stands in `signoff/pending` (`lane_cpu`). The delay-pair sweep costs
 seven to ten times its 5-minute budget (design notes 6.8 and 9.11), so it
 runs outside CI on both views, and its rows stay pending.
 
